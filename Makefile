@@ -4,7 +4,7 @@ CONFIG := signoff/essora.toml
 PYTHON ?= python3
 OUT := build/signoff/essora
 
-.PHONY: all deps test loop modulator trim bench signoff lock cases clean review-injection review-swing review-vref
+.PHONY: all deps test loop modulator modulator-full-scale trim bench signoff lock cases clean review-injection review-swing review-vref
 
 all: test
 
@@ -23,6 +23,10 @@ loop:
 # run the whole modulator at the typical corner
 modulator:
 	signoff sim $(CONFIG) modulator --corner tt
+
+# run the whole modulator at -40 mV with the shunt's low end at 20 mV
+modulator-full-scale:
+	signoff sim $(CONFIG) modulator --corner tt --at vshunt=-0.04 --at vground=0.02 --out build/review/full-scale
 
 # run the trim procedure at the typical corner
 trim:

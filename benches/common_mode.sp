@@ -84,32 +84,41 @@ while k <= 5
 end
 
 * check headroom with one pin 20 mV beyond each end of the range
-* The margins are each device's drain-source voltage over its saturation voltage.
-set edges = ( 0 0.15 )
+* The shunt's low end (INN) is the fixed pin. With -40 mV across the shunt INP
+* sits at -20 mV (0 V common mode), and with +40 mV at 0.15 V common mode INP
+* sits at +170 mV. Each margin is a device's drain-source voltage over its
+* saturation voltage, the worst of the two sides.
+set fixed_pins = ( 0.02 0.13 )
+set shunts = ( -0.04 0.04 )
 let k = 1
 while k <= 2
-  set cm = $edges[$&k]
-  alterparam vcm_in = $cm
+  set fixed = $fixed_pins[$&k]
+  set shunt = $shunts[$&k]
+  alterparam vcm_in = {$fixed + $shunt/2}
+  alterparam vdiff = $shunt
   alterparam supply_step = 0
-  alterparam vdiff = 0.04
   reset
   op
+  let tail = 1e3*min(v(vdd_gm) - v(xgm.xcore.sa) - @n.xgm.xcore.xmta.nsg13_lv_pmos[vdss], v(vdd_gm) - v(xgm.xcore.sb) - @n.xgm.xcore.xmtb.nsg13_lv_pmos[vdss])
+  let pair = 1e3*min(v(xgm.xcore.sa) - v(xgm.xcore.fn) - @n.xgm.xcore.xmpa.nsg13_lv_pmos[vdss], v(xgm.xcore.sb) - v(xgm.xcore.fp) - @n.xgm.xcore.xmpb.nsg13_lv_pmos[vdss])
+  let bottom = 1e3*min(v(xgm.xcore.fp) - @n.xgm.xcore.xmdp.nsg13_lv_nmos[vdss], v(xgm.xcore.fn) - @n.xgm.xcore.xmdn.nsg13_lv_nmos[vdss])
+  let unit = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xmfb.nsg13_lv_nmos[vdss])
+  let ncascode = 1e3*min(v(outp) - v(xgm.xcore.fp) - @n.xgm.xcore.xmnp.nsg13_lv_nmos[vdss], v(outn) - v(xgm.xcore.fn) - @n.xgm.xcore.xmnn.nsg13_lv_nmos[vdss])
+  let top = 1e3*min(v(vdd_gm) - v(xgm.xcore.tp) - @n.xgm.xcore.xmupf.nsg13_lv_pmos[vdss], v(vdd_gm) - v(xgm.xcore.tn) - @n.xgm.xcore.xmunf.nsg13_lv_pmos[vdss])
+  let pcascode = 1e3*min(v(xgm.xcore.tp) - v(outp) - @n.xgm.xcore.xmkp.nsg13_lv_pmos[vdss], v(xgm.xcore.tn) - v(outn) - @n.xgm.xcore.xmkn.nsg13_lv_pmos[vdss])
+  let worst = min(min(tail, min(pair, bottom)), min(min(unit, ncascode), min(top, pcascode)))
   let source_a = v(xgm.xcore.sa)
   let source_b = v(xgm.xcore.sb)
   let fold_n = v(xgm.xcore.fn)
   let fold_p = v(xgm.xcore.fp)
-  let pair_margin = 1e3*min(v(xgm.xcore.sa) - v(xgm.xcore.fn) - @n.xgm.xcore.xmpa.nsg13_lv_pmos[vdss], v(xgm.xcore.sb) - v(xgm.xcore.fp) - @n.xgm.xcore.xmpb.nsg13_lv_pmos[vdss])
-  let bottom_margin = 1e3*min(v(xgm.xcore.fp) - @n.xgm.xcore.xmdp.nsg13_lv_nmos[vdss], v(xgm.xcore.fn) - @n.xgm.xcore.xmdn.nsg13_lv_nmos[vdss])
-  let unit_margin = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xmfb.nsg13_lv_nmos[vdss])
-  echo "common mode $cm V at 40 mV: pair sources $&source_a $&source_b V, folding nodes $&fold_n $&fold_p V"
+  echo "INN at $fixed V, $shunt V across the shunt: pair sources $&source_a $&source_b V, folding nodes $&fold_n $&fold_p V"
+  echo "margins (mV): tail $&tail, pair $&pair, bottom $&bottom, unit $&unit, NMOS cascode $&ncascode, top $&top, PMOS cascode $&pcascode"
   if k = 1
-    echo "pair_margin_low_mv = $&pair_margin"
-    echo "bottom_margin_low_mv = $&bottom_margin"
-    echo "unit_margin_low_mv = $&unit_margin"
+    echo "pair_margin_low_mv = $&pair"
+    echo "margin_low_mv = $&worst"
   else
-    echo "pair_margin_high_mv = $&pair_margin"
-    echo "bottom_margin_high_mv = $&bottom_margin"
-    echo "unit_margin_high_mv = $&unit_margin"
+    echo "pair_margin_high_mv = $&pair"
+    echo "margin_high_mv = $&worst"
   end
   let k = k + 1
 end

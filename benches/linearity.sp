@@ -1,5 +1,7 @@
-Essora transconductor linearity
+Essora transconductor linearity in the product's drive
 
+* The shunt's low end is the fixed pin (INN) and the high end (INP) carries the
+* signal, so the input common mode moves by half the signal, as in operation.
 * The 200 Hz sine is run at 200 kHz, where the transconductor is still
 * quasi-static, so that a few periods take microseconds.
 
@@ -7,7 +9,7 @@ Essora transconductor linearity
 .include ../circuits/reference.spice
 .include ../circuits/gm.spice
 
-.param vcm_in=0.075 amplitude=0.02 fsig=200k
+.param vfix=0.01 amplitude=0.02 fsig=200k
 .options reltol=1e-6 abstol=1e-14 chgtol=1e-18
 
 * supply and reference
@@ -15,8 +17,8 @@ vsupply vdd 0 {vdd}
 vref vref 0 0.5
 
 * shunt source, 100 ohm into each pin
-vinp shunt_p 0 sin({vcm_in} {amplitude/2} {fsig})
-vinn shunt_n 0 sin({vcm_in} {-amplitude/2} {fsig})
+vinp shunt_p 0 sin({vfix} {amplitude} {fsig})
+vinn shunt_n 0 {vfix}
 rinp shunt_p inp 100
 rinn shunt_n inn 100
 
@@ -62,24 +64,47 @@ voutn outn 0 0.6
 .control
 set num_threads=1
 save i(voutp) i(voutn)
-tran 2n 30u 10u 2n
 
-* take four whole periods on a uniform grid
-linearize
-let t = time - 10u
-let idiff = i(voutn) - i(voutp)
-let w = 2*pi*200e3
+* run each end of the common-mode range
+* The fixed pin sits at 10 mV and at 140 mV, so that the common mode spans
+* 0 to 20 mV and 130 to 150 mV over the sine.
+set ends = ( 0.01 0.14 )
+let k = 1
+while k <= 2
+  set fixed = $ends[$&k]
+  alterparam vfix = $fixed
+  reset
+  tran 2n 20u 10u 4n
 
-* project on the fundamental and the third harmonic
-let c1 = mean(idiff*cos(w*t))
-let s1 = mean(idiff*sin(w*t))
-let c3 = mean(idiff*cos(3*w*t))
-let s3 = mean(idiff*sin(3*w*t))
-let first = 2*sqrt(c1*c1 + s1*s1)
-let third = 2*sqrt(c3*c3 + s3*s3)
-let gm_us = 1e6*first/(2*0.02)
-let hd3_db = 20*log10(third/first)
-echo "fundamental $&first A, Gm $&gm_us uS"
-echo "hd3_db = $&hd3_db"
+  * take two whole periods on a uniform grid
+  linearize
+  let t = time - 10u
+  let idiff = i(voutn) - i(voutp)
+  let w = 2*pi*200e3
+
+  * project on the fundamental and the second and third harmonics
+  let c1 = mean(idiff*cos(w*t))
+  let s1 = mean(idiff*sin(w*t))
+  let c2 = mean(idiff*cos(2*w*t))
+  let s2 = mean(idiff*sin(2*w*t))
+  let c3 = mean(idiff*cos(3*w*t))
+  let s3 = mean(idiff*sin(3*w*t))
+  let first = 2*sqrt(c1*c1 + s1*s1)
+  let second = 2*sqrt(c2*c2 + s2*s2)
+  let third = 2*sqrt(c3*c3 + s3*s3)
+  let gm_us = 1e6*first/(2*0.02)
+  let hd2_db = 20*log10(second/first)
+  let hd3_db = 20*log10(third/first)
+  echo "fixed pin $fixed V: fundamental $&first A, Gm $&gm_us uS"
+  if k = 1
+    echo "hd2_low_db = $&hd2_db"
+    echo "hd3_low_db = $&hd3_db"
+  else
+    echo "hd2_high_db = $&hd2_db"
+    echo "hd3_high_db = $&hd3_db"
+  end
+  destroy all
+  let k = k + 1
+end
 .endc
 .end

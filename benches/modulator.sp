@@ -2,7 +2,7 @@
 
 .include ../circuits/essora.spice
 
-.param vshunt=0.02 vground=0.05 code=32 vref=0.5 rvref=50
+.param vshunt=0.02 vground=0.01 code=32 vref=0.5 rvref=50
 .param settle=8 cycles=24 tmax=10n
 .param tstop={(settle + cycles) * 1u + 0.2u}
 

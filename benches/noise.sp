@@ -17,7 +17,7 @@ Essora front-end noise
 .include ../circuits/demod.spice
 .include ../circuits/hold.spice
 
-.param vcm_in=0.075 phase=1
+.param vcm_in=0 phase=1
 .param on1={phase == 1 ? vdd : 0}
 .param on2={phase == 2 ? vdd : 0}
 
@@ -94,10 +94,12 @@ set num_threads=1
 set density_max = 0
 set corner_max = 0
 
-* run each chopper state
+* run each chopper state at each end of the common-mode range
 * Read the output on the hold capacitor, where the noise of the path switch in
 * series with the transconductor's current output does not reach.
+foreach level 0 0.15
 foreach state 1 2
+  alterparam vcm_in = $level
   alterparam phase = $state
   reset
 
@@ -131,7 +133,11 @@ foreach state 1 2
     end
     let k = k - 1
   end
-  echo "state $state: $white V/rtHz at 1 MHz, corner $&corner Hz"
+  echo "common mode $level V, state $state: $white V/rtHz at 1 MHz, corner $&corner Hz"
+  if $white = 0
+    echo "noise: no density read at common mode $level V, state $state"
+    quit 1
+  end
   if $white > $density_max
     set density_max = $white
   end
@@ -140,8 +146,9 @@ foreach state 1 2
   end
   destroy all
 end
+end
 
-* report the worse state
+* report the worst state and common mode
 let vn_nv = 1e9*$density_max
 let corner_hz = $corner_max
 echo "vn_nv = $&vn_nv"

@@ -10,7 +10,7 @@ Essora front-end offset
 .include ../circuits/hold.spice
 .include ../circuits/integrator.spice
 
-.param vcm_in=0.075 vos_test=0 vcal=1m tcal=12u
+.param vcm_in=0 vos_test=0 vcal=1m tcal=12u
 
 * supply
 vsupply vdd 0 {vdd}
