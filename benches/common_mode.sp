@@ -100,7 +100,7 @@ while k <= 2
   let fold_p = v(xgm.xcore.fp)
   let pair_margin = 1e3*min(v(xgm.xcore.sa) - v(xgm.xcore.fn) - @n.xgm.xcore.xmpa.nsg13_lv_pmos[vdss], v(xgm.xcore.sb) - v(xgm.xcore.fp) - @n.xgm.xcore.xmpb.nsg13_lv_pmos[vdss])
   let bottom_margin = 1e3*min(v(xgm.xcore.fp) - @n.xgm.xcore.xmdp.nsg13_lv_nmos[vdss], v(xgm.xcore.fn) - @n.xgm.xcore.xmdn.nsg13_lv_nmos[vdss])
-  let unit_margin = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xmfb.nsg13_lv_nmos[vdss])
+  let unit_margin = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xfb1.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xfb1.xmfb.nsg13_lv_nmos[vdss])
   echo "common mode $cm V at 40 mV: pair sources $&source_a $&source_b V, folding nodes $&fold_n $&fold_p V"
   if k = 1
     echo "pair_margin_low_mv = $&pair_margin"

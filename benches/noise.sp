@@ -89,6 +89,36 @@ xgm vdd 0 inp inn outp outn p1 p1n p2 p2n fap fan fbp fbn igm_p igm_n vfb1 vcm g
 xdemod vdd 0 outp outn hap han hbp hbn sa san sb sbn su sun demod
 xhold hap han hbp hbn 0 hold
 
+* FB1 DAC chain in the RZ window
+* A copy of the reference with its own bias drives the two FB1 units, whose drains are
+* tied together at the folding-node level, as inside the RZ window. The FB1 noise is not
+* chopped, so it is read at 1 kHz and scaled by the full-scale bit density of 0.8.
+vdac_supply dac_vdd 0 {vdd}
+vdac_ref dac_vref 0 0.5 ac 1
+vdac_low dac_low 0 0
+vdac_high dac_high 0 {vdd}
+rdac_t0 dac_low dac_trim0 200
+rdac_t1 dac_low dac_trim1 200
+rdac_t2 dac_low dac_trim2 200
+rdac_t3 dac_low dac_trim3 200
+rdac_t4 dac_low dac_trim4 200
+rdac_t5 dac_high dac_trim5 200
+xdac_bias dac_vdd 0 dac_igm_p dac_igm_n dac_iota_p dac_iota_n dac_iref_n dac_vcm bias
+xdac_reference dac_vdd 0 dac_vref dac_trim0 dac_trim1 dac_trim2 dac_trim3 dac_trim4 dac_trim5
++ dac_iref_n dac_vfb1 dac_vfb2 reference
+xdac_loadgp dac_igm_p dac_igm_p dac_vdd dac_vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdac_loadop dac_iota_p dac_iota_p dac_vdd dac_vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdac_loadgn dac_igm_n dac_igm_n 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+xdac_loadon dac_iota_n dac_iota_n 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdac_units dac_fold dac_fold dac_vfb1 0 gm_fb1
+
+* hold the drains and read their current
+* The current-controlled source turns the probe current into a voltage for .noise,
+* 1 V per ampere, and adds no noise of its own.
+vdac_fold dac_fold 0 0.25
+hdac_sense dac_sense 0 vdac_fold 1
+rdac_sense dac_sense 0 1meg
+
 .control
 set num_threads=1
 set density_max = 0
@@ -146,5 +176,29 @@ let vn_nv = 1e9*$density_max
 let corner_hz = $corner_max
 echo "vn_nv = $&vn_nv"
 echo "corner_hz = $&corner_hz"
+
+* read the FB1 current and its noise at 1 kHz
+op
+let dac_ua = -1e6*i(vdac_fold)
+set dac_ua = "$&dac_ua"
+destroy all
+noise v(dac_sense) vdac_ref lin 1 1k 1k 1
+setplot noise1
+let dac_density = onoise_spectrum
+echo "dac: FB1 current $dac_ua uA, noise $&dac_density A/rtHz at 1 kHz"
+
+* scale to the input at full scale
+* A failed run leaves a current near zero or no density, and then no figure is printed.
+if $dac_ua > 1
+  if dac_density > 0
+    let dac_noise_nv = 1e9*0.8*0.05*dac_density/($dac_ua*1e-6)
+    echo "dac_current_ua = $dac_ua"
+    echo "dac_noise_nv = $&dac_noise_nv"
+  else
+    echo "dac: no noise density, so no figure is printed"
+  end
+else
+  echo "dac: FB1 current $dac_ua uA is not an operating point, so no figure is printed"
+end
 .endc
 .end

@@ -78,7 +78,7 @@ rfap fap_d fap 200
 * which moves the gain and not the offset, and its tap mux would take most of the run time.
 xbias vdd 0 igm_p igm_n iota_p iota_n iref_n vcm bias
 ifb1 vdd vfb1 4.13u
-xmfb1 vfb1 vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfb1 vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
 xmrefn iref_n iref_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmotap iota_p iota_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmotan iota_n iota_n 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -95,10 +95,7 @@ xmdn fn IGM_N VSS VSS sg13_lv_nmos w=37u l=4u ng=37 $ as xmdp
 + as=6.46p ad=6.46p ps=50.92u pd=50.92u
 
 * FB1 units
-xmfa fa VFB1 VSS VSS sg13_lv_nmos w=2u l=2u $ copy of the reference diode, I_REF
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfb fb VFB1 VSS VSS sg13_lv_nmos w=2u l=2u $ as xmfa
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfb1 fa fb VFB1 VSS gm_fb1
 
 * FB1 steering
 xmsap fa FAP fp VSS sg13_lv_nmos w=2u l=0.13u $ 5 mV drop at 5 uA
@@ -113,6 +110,14 @@ cwfa fa VSS 2f $ estimated wire load, floats for a gate delay while a unit is st
 cwfb fb VSS 2f $ estimated wire load
 
 .ends gm_core
+
+* FB1 units on their own, so that the noise testbench can hold their drains
+.subckt gm_fb1 FA FB VFB1 VSS
+xmfa FA VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 $ copy of the reference diode, long for flicker, W/L of 4 keeps vdss near 0.16 V at ff_hot
++ as=37.1p ad=26.6p ps=212.12u pd=141.52u
+xmfb FB VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 $ as xmfa
++ as=37.1p ad=26.6p ps=212.12u pd=141.52u
+.ends gm_fb1
 
 .subckt gm_cmfb VDD VSS OUTP OUTN cmc vpr P1 P1N P2 P2N IGM_P VCM
 
