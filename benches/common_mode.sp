@@ -102,7 +102,7 @@ while k <= 2
   let tail = 1e3*min(v(vdd_gm) - v(xgm.xcore.sa) - @n.xgm.xcore.xmta.nsg13_lv_pmos[vdss], v(vdd_gm) - v(xgm.xcore.sb) - @n.xgm.xcore.xmtb.nsg13_lv_pmos[vdss])
   let pair = 1e3*min(v(xgm.xcore.sa) - v(xgm.xcore.fn) - @n.xgm.xcore.xmpa.nsg13_lv_pmos[vdss], v(xgm.xcore.sb) - v(xgm.xcore.fp) - @n.xgm.xcore.xmpb.nsg13_lv_pmos[vdss])
   let bottom = 1e3*min(v(xgm.xcore.fp) - @n.xgm.xcore.xmdp.nsg13_lv_nmos[vdss], v(xgm.xcore.fn) - @n.xgm.xcore.xmdn.nsg13_lv_nmos[vdss])
-  let unit = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xmfb.nsg13_lv_nmos[vdss])
+  let unit = 1e3*min(v(xgm.xcore.fa) - @n.xgm.xcore.xfb1.xmfa.nsg13_lv_nmos[vdss], v(xgm.xcore.fb) - @n.xgm.xcore.xfb1.xmfb.nsg13_lv_nmos[vdss])
   let ncascode = 1e3*min(v(outp) - v(xgm.xcore.fp) - @n.xgm.xcore.xmnp.nsg13_lv_nmos[vdss], v(outn) - v(xgm.xcore.fn) - @n.xgm.xcore.xmnn.nsg13_lv_nmos[vdss])
   let top = 1e3*min(v(vdd_gm) - v(xgm.xcore.tp) - @n.xgm.xcore.xmupf.nsg13_lv_pmos[vdss], v(vdd_gm) - v(xgm.xcore.tn) - @n.xgm.xcore.xmunf.nsg13_lv_pmos[vdss])
   let pcascode = 1e3*min(v(xgm.xcore.tp) - v(outp) - @n.xgm.xcore.xmkp.nsg13_lv_pmos[vdss], v(xgm.xcore.tn) - v(outn) - @n.xgm.xcore.xmkn.nsg13_lv_pmos[vdss])
