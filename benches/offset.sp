@@ -10,7 +10,7 @@ Essora front-end offset
 .include ../circuits/hold.spice
 .include ../circuits/integrator.spice
 
-.param vcm_in=0 vos_test=0 vcal=1m tcal=12u
+.param vcm_in=0 vos_test=0 vcal=1m tcal=12u tback=16u
 
 * supply
 vsupply vdd 0 {vdd}
@@ -18,7 +18,8 @@ vsupply vdd 0 {vdd}
 * shunt source, 100 ohm into each pin
 * The 100 nF across the pins is left out because its 20 us time constant would
 * carry the chopper's start-up kick through the whole run.
-vinp shunt_p 0 pwl(0 {vcm_in + vos_test} {tcal} {vcm_in + vos_test} {tcal + 1n} {vcm_in + vos_test + vcal})
+vinp shunt_p 0 pwl(0 {vcm_in + vos_test} {tcal} {vcm_in + vos_test} {tcal + 1n} {vcm_in + vos_test + vcal}
++ {tback} {vcm_in + vos_test + vcal} {tback + 1n} {vcm_in + vos_test})
 vinn shunt_n 0 {vcm_in}
 rinp shunt_p inp 100
 rinn shunt_n inn 100
@@ -73,12 +74,13 @@ vfap fap_d 0 pwl(0 {vdd} 550n {vdd} 551n 0 950n 0 951n {vdd} 1050n {vdd} 1051n 0
 + 2050n {vdd} 2051n 0 2450n 0 2451n {vdd} 3550n {vdd} 3551n 0 3950n 0 3951n {vdd} 4u {vdd}) r=0
 rfap fap_d fap 200
 
-* bias, and the FB1 gate from a bench diode
+* bias, and the FB1 gate from a bench diode of two units, as in the reference
 * The reference loop is left out: its error scales the FB1 charge of both units alike,
 * which moves the gain and not the offset, and its tap mux would take most of the run time.
 xbias vdd 0 igm_p igm_n iota_p iota_n iref_n vcm bias
-ifb1 vdd vfb1 4.13u
-xmfb1 vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
+ifb1 vdd vfb1 8.26u
+xmfb1a vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
+xmfb1b vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
 xmrefn iref_n iref_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmotap iota_p iota_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmotan iota_n iota_n 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,22 +100,36 @@ xsampling vdd 0 hap han hbp hbn vcm p1 p1n p2 p2n p1e p1en p2e p2en vg vg integr
 set num_threads=1
 save v(hap) v(han) v(hbp) v(hbn)
 
-* run three pattern periods at zero input, then one at +1 mV
+* run three pattern periods at zero input, one at +1 mV and one more at zero
 * The FB1 pattern repeats every 4 us, so the sum is sampled once a period, inside
 * the dump window. The first two periods are left out. At ss_cold the output
 * common mode still rises by about 50 mV from power-up during the second one,
 * and the mismatch of the current sources turns that into a slope worth up to
 * 290 uV.
-tran 1n 16.01u 0 10n
+tran 1n 20.01u 0 10n
 let sum = v(hap) - v(han) + v(hbp) - v(hbn)
 meas tran start find sum at=8u
 meas tran calibrate find sum at=12u
 meas tran finish find sum at=16u
+meas tran after find sum at=20u
 
-* refer the slope at zero input to the input
-let slope_zero = calibrate - start
-let slope_step = finish - calibrate
-echo "state slope $&slope_zero V at zero input and $&slope_step V at +1 mV per period"
+* remove the leak of the state from the slopes
+* The hold capacitors leak in proportion to the state, so a slope read at a
+* state away from zero looks like an offset. The two zero-input periods sit at
+* states about 8 mV apart, which gives the leak per period and the slope at a
+* state of zero.
+let slope_first = calibrate - start
+let slope_last = after - finish
+let state_first = (start + calibrate)/2
+let state_last = (finish + after)/2
+if abs(state_last - state_first) < 1e-3
+  echo "offset: the two zero-input periods sit at the same state, so the leak is not resolved"
+  quit 1
+end
+let leak = (slope_first - slope_last)/(state_last - state_first)
+let slope_zero = slope_first + leak*state_first
+let slope_step = finish - calibrate + leak*(calibrate + finish)/2
+echo "state slope $&slope_zero V at zero input and $&slope_step V at +1 mV per period, leak $&leak per period"
 let vos_uv = 1000*slope_zero/(slope_step - slope_zero)
 echo "vos_uv = $&vos_uv"
 .endc

@@ -22,7 +22,7 @@ xmcnbot vcnx vcnx VSS VSS sg13_lv_nmos w=80u l=1u ng=8 $ wide, weak inversion, f
 * PMOS cascode bias
 xmcpsink vcp IGM_N VSS VSS sg13_lv_nmos w=1u l=4u $ 1 uA, half the unit
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcpdiode vcp vcp VDD VDD sg13_lv_pmos w=0.5u l=5u $ leaves 0.3 V across the top sources
+xmcpdiode vcp vcp VDD VDD sg13_lv_pmos w=0.66u l=5u $ splits the room between the top sources (ss_cold) and the cascodes (ff_hot at 1.14 V)
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate bias for the DC path of cmc
@@ -77,10 +77,10 @@ xmunc tn cmc VDD VDD sg13_lv_pmos w=2u l=4u $ as xmupc
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS cascodes
-xmkp OUTP vcp tp VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ moderate inversion, 0.1 V saturation for the output window
-+ as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmkn OUTN vcp tn VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ as xmkp
-+ as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmkp OUTP vcp tp VDD sg13_lv_pmos w=40u l=0.5u ng=4 $ weak inversion, low saturation voltage for the output window at 1.14 V
++ as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xmkn OUTN vcp tn VDD sg13_lv_pmos w=40u l=0.5u ng=4 $ as xmkp
++ as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * NMOS cascodes
 xmnp OUTP vcn fp VSS sg13_lv_nmos w=24u l=0.5u ng=2 $ weak inversion, low Vgs above the folding node

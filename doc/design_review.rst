@@ -60,7 +60,7 @@ A second review read the plan and the specification again after the first circui
    * - With the pair's wells on VDD the body effect enters Gm, and it moves with the input common mode and the supply, so a part trimmed at one common mode leaves the trimmed limit at another. The common_mode bench (Gm from -20 to +20 mV, chopper held) read a shift of +0.60, +0.19 and +8.38% from 0 V to 0.15 V of common mode at tt, ss_cold and ff_hot, and -0.25, -0.24 and -0.62% for 60 mV of supply. The 8.4% at ff_hot comes from a fault the review did not name: with a pin at -20 mV the pair leaves saturation there (pair_margin_low_mv -56 mV).
      - serious
      - Not fixed. Three attempts are recorded in doc/notes. Wells tied to the sources put the pair in triode at every corner. Wells held a fixed offset above the sources removed the supply shift but raised the common-mode shift to 1.4 to 11%, because the body effect had been cancelling the pair's and tail's output conductance. A denser pair with weak-inversion bottom sources and FB1 units and a lower folding-node level restored 54 mV of pair headroom at ff_hot and brought the shift to +0.44, +0.43 and +0.63%, but cost 5 to 6 nV/rtHz of noise (44.7 at ff_hot) and moved three offset samples at tt by about -30 uV, so it was not adopted.
-     - gm_common_mode, gm_supply (both within 0.25%, half the trimmed limit) and pair_headroom (at least 0 mV) rows at every corner, listed in signoff/pending.
+     - gm_common_mode and gm_supply (both within 0.25%, half the trimmed limit) at every corner, and since the third review the device_margin, hd2 and hd3 rows in the product's drive (see below), listed in signoff/pending.
    * - DA, DB and DU are separate pins and DU's edges coincide with DA's fall and DB's rise. With DU 1 ns early the dump shorts a held capacitor through the path switches. The dump_skew bench (front end with its logic at +20 mV, DU 1 ns early and late against aligned phases) read -2.29, -3.26 and -4.08% of path charge at tt, ss_cold and ff_hot.
      - serious
      - The drivers are interlocked: SA and SB rise only after SUN is high, and SU only after SAN and SBN are high. With the interlock alone the bench still read +0.14% (DU late) at tt, because the output collects current once the dump lets go, so the dump is now held by a latch from the rise of DU until DA or DB rises, and DU sets only the start of the dump. The bench then read +0.008, +0.022 and +0.005%, with gaps of 0.24 to 0.43 ns between the switch lines.
@@ -69,3 +69,31 @@ A second review read the plan and the specification again after the first circui
      - serious
      - A five-transistor follower in the reference block, biased from its own 2 uA line, copies VREF onto a 1 pF capacitor that charges C_R (0.9 uA at tt). The pin carries 1 pF of its own, which the transient needed at ss_cold. The pin's average drop from 1 Mohm is now 5, 2.5 and 20 uV at tt, ss_cold and ff_hot.
      - vref_load row (at most 0.1 mV) and vref_buffer_stability row (phase margin at least 60 deg, 82.5 deg at tt) at every corner; one modulator run at tt with the bench's VREF source raised to 1 Mohm finished with a gain error of -1.04%, made while the transconductor was being changed in the same tree (`make review-vref` repeats it).
+
+Third review
+------------
+
+The front end was then measured as the product drives it, with the shunt's low end (INN) fixed and INP carrying the signal, and the plan was changed in two places: a stack budget of the transconductor at 1.14 V (the front-end headroom document), which keeps the built transconductor because no candidate redesign fits, and a low-noise FB1 DAC. A reviewer who had no part in either read the specification, the first plan and the changed plan, and worked cases with single-device ngspice runs and hand calculation. It ran no project testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The input-noise row never sees the FB1 DAC. The noise testbench holds the units idle and reads 1 MHz, where the demodulator has removed their flicker, but in operation their low-frequency noise arrives multiplied by the bit density. With vn_nv at 38.7 nV/rtHz (ff_hot), the plan's 20 nV/rtHz DAC budget already makes 43.6 nV/rtHz, and 14 by 14 um units would make 45.2 nV/rtHz at tt while vn_nv still read 37.3 and passed.
+     - serious
+     - The noise testbench runs the reference and both units in the RZ configuration at 1 kHz and prints dac_noise_nv (scaled to a bit density of 0.8) and noise_total_nv, the power sum with vn_nv. Note that the units' white noise is counted in both, so the sum is slightly pessimistic.
+     - dac_noise (at most 20 nV/rtHz) and noise_with_dac (at most the specification's 45 nV/rtHz) rows at every corner.
+   * - FB1 units of about 200 um2 cannot meet both the noise and the saturation budget. At 4.2 uA, 28/7 um gave an estimated 37.4 nV/rtHz, 14/14 um 25.5 nV/rtHz with 64 mV of margin, and 10/20 um 20.2 nV/rtHz but only 16 mV over vdss at ff_hot.
+     - moderate
+     - Units of 140 by 35 um (4,900 um2 each, vdss 0.156 V at ff_hot) and a diode of two such units, whose drains a level-shifted cascode holds at the folding-node level, with the reference's mirror and amplifier enlarged (design note on the FB1 DAC's low-frequency noise). The units' gate capacitance, about 140 pF with the diode, holds VFB1.
+     - dac_noise row, and the unit's margin inside the device_margin rows.
+   * - The startup testbench checks the bias core and I_REF but not the FB1 unit current, which now settles through about 140 pF of gate capacitance on VFB1.
+     - minor
+     - Not fixed yet. The startup testbench is to check every final current against its design value.
+     - listed in signoff/pending (startup-final-currents).
+
+The reviewer reproduced every single-device figure of the headroom document and found no fault in its arithmetic. It found one stack that fits on headroom alone, a 10/1 pair with wells on the sources, cascoded tails, 74/4 bottom sources and the new units, with 35 mV over saturation at ff_hot and 0.31 V for the tails at ss_cold. Its 2/gm of about 10 kohm equals R_DEG, and the wider bottom sources raise their gm by 29%, so it fails the noise and linearity budgets, and the conclusion of the document stands.

@@ -53,6 +53,7 @@ On a machine with the tools below, from a clone of this repository:
 |---|---|
 | `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current and the peak swings |
 | `make test` | installs the Python packages and runs the unit tests and the loop model's bounds |
+| `make modulator-full-scale` | runs the whole modulator at typical at -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV |
 
 `.ci/run` runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make trim` runs the trim procedure, and `make signoff` runs the whole sign-off.
 
@@ -71,7 +72,7 @@ Every block is a hand-written SPICE subcircuit in circuits/, with the reason for
 
 | Block | File | Content | Key figures (tt, schematic) |
 |---|---|---|---|
-| Transconductor | gm.spice | NMOS input chopper, PMOS pair (576 um / 0.5 um) in weak inversion with wells on VDD, split 30 uA tails, R_DEG of four shared rppd units (10.2 kohm) in two halves, NMOS folded cascode with 37 uA bottom sources and one FB1 unit per side, 12 uA top sources, switched-capacitor common-mode loop | Gm 68.3 uS, 83.6 uA (common_mode bench) |
+| Transconductor | gm.spice | NMOS input chopper, PMOS pair (576 um / 0.5 um) in weak inversion with wells on VDD, split 30 uA tails, R_DEG of four shared rppd units (10.2 kohm) in two halves, NMOS folded cascode with 37 uA bottom sources and one FB1 unit per side, 10 uA top sources under 40 um / 0.5 um PMOS cascodes, switched-capacitor common-mode loop | Gm 68.3 uS, 83.6 uA (common_mode bench) |
 | FB1 units | gm.spice | two NMOS units of 140 um / 35 um without cascode (subcircuit gm_fb1), steered by NMOS switches | 4.13 uA each at code 32, FB1 noise 18.1 nV/rtHz at full scale (noise bench at tt, .noise estimate, not yet in a CI run) |
 | Demodulator | demod.spice | transmission-gate paths A (straight) and B (crossed) with 0.3 um NMOS halves, dump switch and equaliser | 2.6 kohm a path at ss_cold |
 | Hold capacitors | hold.spice | two 15 pF halves per path with bottom plates on opposite nodes | C_H = 30 pF per path |
@@ -84,6 +85,14 @@ Every block is a hand-written SPICE subcircuit in circuits/, with the reason for
 Figures that name a bench are from the CI run of b08fe9c. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
 
 The transconductance came out at 68.3 uS (common_mode bench), not the plan's 81 uS, because the pair's wells are on VDD for headroom, which makes the degeneration act as about 1.2 R_DEG. The FB1 mirror was set to 0.85 of I_REF to match, so that V_DAC stays 50 mV. The macro draws 121.5 uA at tt (modulator bench) against the plan's budget of 141 uA, because the OTA took 12 uA of its 25 uA and the comparator 0.1 uA of its 2 uA. The loop model (`python3 -m model.loop`) set C_H to 30 pF rather than the plan's 25 pF, with C_I = 150 fF and C_R = 10 fF, for a stable input up to 0.99 V_DAC, 0.300 V of hold swing and 0.26 V of OTA swing at 0.8 V_DAC.
+
+### Front end in the product's drive
+
+The shunt's low end is the fixed pin (INN) and its high end (INP) carries the signal, so the input common mode moves by half the signal. The linearity testbench drives a -6 dBFS sine on INP with INN fixed at 10 mV and at 140 mV, the common_mode testbench prints every signal-path device's margin over saturation with INP at -20 mV and at +170 mV, the noise testbench reads both ends of the common-mode range, the offset testbench runs at 0 V (the worst common mode in four-sample runs at each corner), and the modulator testbench puts the shunt's low end at 10 mV, so that -20 mV brings the common mode to 0 V.
+
+In this drive the transconductor is not linear enough. Its Gm rises with the common mode, mostly through the body effect of a pair whose wells sit on VDD, and at ff_hot a pin at -20 mV pushes the pair out of saturation. HD2 and HD3, the device margin with INP at -20 mV and the Gm shift over the common-mode range miss their rows, and signoff/pending gives each figure. The stack budget in the Front-end headroom document (doc/) shows that at 1.14 V a pair whose wells sit on their sources needs a level shift at ff_hot that leaves no room for its tails at ss_cold, and the design note on the linear front end records four redesigns that were simulated and not adopted.
+
+The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. Its units and their diode are 140 um by 35 um, and the reference's mirror and amplifier are large, so that the noise testbench estimates 18.1 nV/rtHz at the input at full scale (tt), which it also adds in power to the input noise.
 
 ### Timing
 
@@ -112,8 +121,10 @@ With every window in place, about 1,640 cycles of whole-modulator runs at the th
 | essora/ | the bench scripts and the trim procedure |
 | scripts/injection.py | sets up the design-review run with offset current at the transconductor output (`make review-injection`) |
 | scripts/time_points.py | writes the forced time points of the modulator testbench from its list of windows |
+| scripts/device_points.py | prints the single-device operating points of the front-end headroom budget |
 | model/loop.py | the discrete-time model of the loop that sets C_H, C_S, C_I and C_R |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests, test cases in tests/cases and planted faults in tests/faults |
-| doc/design_review.rst | the review of the architecture plan and the runs that cover it |
+| doc/design_review.rst | the reviews of the architecture plan and of its changes, and the runs that cover them |
+| doc/front_end_headroom.md | the transconductor's stack budget at 1.14 V |
 | doc/notes/ | one note for each design failure met, with its cause and fix |

@@ -46,3 +46,5 @@ The level shift that the follower buys at ff_hot is lost twice at ss_cold, becau
 ## What linearity needs
 
 Gm must move by less than about 1.1% per volt of common mode for HD2 below -85 dB at -6 dBFS. Every term that changes with the pair source X enters: the slope factor of a pair whose wells sit on VDD (about 4% per volt), the output conductance of uncascoded tails (about 7% per volt with 4 um tails at 30 uA), and the pair's own gm when its drain-source voltage is within about 150 mV of vdss. The attempts recorded in the design note on the linear front end show each of these terms on transistors.
+
+A stack that fits on headroom alone does exist. A 10/1 pair with wells on the sources, cascoded tails, 74/4 bottom sources (vdss 0.172 V at ff_hot) and the 140/35 FB1 units keeps 35 mV over saturation at ff_hot with INP at -20 mV and leaves 0.31 V for the tails at ss_cold. Its 2/gm of about 10 kohm equals R_DEG, which halves Gm's share of the linear resistor and raises the noise of every current source referred to the input, and the wider bottom sources add 29% to their own gm. The limit of the front end at 1.14 V is therefore noise and linearity together, not headroom alone.

@@ -58,4 +58,6 @@ The noise contributions at tt, as densities at the input:
 
 The common_mode testbench reads the unit margin with the present transconductor, whose folding nodes sit near 0.27 V at ff_hot. With the unit's vdss of 0.156 V at ff_hot, a drain at 0.20 V less the 5 mV switch drop leaves 39 mV. The mirror carries 5.2 uA more than before at tt, so the macro's supply current rises by that much.
 
-The larger gate area on the mirror gate lowered the reference loop's unity-gain frequency from about 0.9 MHz to about 0.2 MHz, and the margin went from 72 to 75 degrees to 64 to 69 degrees, with the larger amplifier devices adding poles of their own. The mirror gate also takes longer to slew at start-up (settle_us was 3.3, 5.7 and 1.8 us before). Both rows stay met. The offset testbench's stand-in diode was resized to the new unit, and that testbench, the modulator and the trim were not rerun.
+The larger gate area on the mirror gate lowered the reference loop's unity-gain frequency from about 0.9 MHz to about 0.2 MHz, and the margin went from 72 to 75 degrees to 64 to 69 degrees, with the larger amplifier devices adding poles of their own. The mirror gate also takes longer to slew at start-up (settle_us was 3.3, 5.7 and 1.8 us before). Both rows stay met.
+
+The offset testbench first read about +20 uV more with these units at tt, and 34 to 56 uV at ss_cold. That was the hold capacitors' leak read at the state that start-up left behind, not the units (see the note on the offset testbench's state leak). With the leak removed the testbench reads -2.3 uV at tt with no mismatch, against -2.2 uV with the 2 um units, and its stand-in diode is now two units, as in the reference. The modulator at tt reads a gain error of +1.40% at +20 mV and +2.07% at -20 mV (was -1.22% and -1.46%), and draws 126.4 uA.
