@@ -202,8 +202,10 @@ xrefloadgno ref_igm_no ref_igm_no 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.
 xrefloadono ref_iota_no ref_iota_no 0 0 sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FB1 units at the folding-node level
-xrefunits ref_fold ref_fold ref_vfb1 0 gm_fb1
-xrefunitso ref_fold ref_fold ref_vfb1o 0 gm_fb1
+xrefunita ref_fold ref_vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefunitb ref_fold ref_vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefunitc ref_fold ref_vfb1o 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefunitd ref_fold ref_vfb1o 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vref_fold ref_fold 0 0.25
 
 * supply, reference and bias of the FB2 buffer

@@ -2,7 +2,6 @@
 
 .include ../circuits/bias.spice
 .include ../circuits/reference.spice
-.include ../circuits/gm.spice
 
 .param vdd=1.2
 .param ramp=1u
@@ -34,7 +33,8 @@ xloadgn igm_n igm_n 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u p
 xloadon iota_n iota_n 0 0 sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FB1 units at the folding-node level, and the VCM gate load
-xunits fold fold vfb1 0 gm_fb1
+xunita fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunitb fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vfold fold 0 0.25
 xloadcm vcm 0 cap_cmim w=8u l=8u
 

@@ -2,7 +2,6 @@ Essora reference pin load from FB2 switching
 
 .include ../circuits/bias.spice
 .include ../circuits/reference.spice
-.include ../circuits/gm.spice
 .include ../circuits/hold.spice
 .include ../circuits/integrator.spice
 .include ../circuits/ota.spice
@@ -51,7 +50,8 @@ xreference vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 iref_n vfb1 vfb2 refer
 * loads of the lines that the front end would take
 xloadgp igm_p igm_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xloadgn igm_n igm_n 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-xunits fold fold vfb1 0 gm_fb1
+xunita fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunitb fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vfold fold 0 0.25
 
 * hold capacitors at the common mode in place of the demodulator

@@ -89,9 +89,9 @@ The front end was then measured as the product drives it, with the shunt's low e
      - dac_noise (at most 20 nV/rtHz) and noise_with_dac (at most the specification's 45 nV/rtHz) rows at every corner.
    * - FB1 units of about 200 um2 cannot meet both the noise and the saturation budget. At 4.2 uA, 28/7 um gave an estimated 37.4 nV/rtHz, 14/14 um 25.5 nV/rtHz with 64 mV of margin, and 10/20 um 20.2 nV/rtHz but only 16 mV over vdss at ff_hot.
      - moderate
-     - Units of 140 by 35 um (4,900 um2 each, vdss 0.156 V at ff_hot) and a diode of two such units, whose drains a level-shifted cascode holds at the folding-node level, with the reference's mirror and amplifier enlarged (design note on the FB1 DAC's low-frequency noise). The units' gate capacitance, about 140 pF with the diode, holds VFB1.
-     - dac_noise row, and the unit's margin inside the device_margin rows.
-   * - The startup testbench checks the bias core and I_REF but not the FB1 unit current, which now settles through about 140 pF of gate capacitance on VFB1.
+     - Units of 140 by 35 um (4,900 um2 each, vdss 0.156 V at ff_hot) and a diode of two such units, whose drains a level-shifted cascode holds at the folding-node level, with the reference's mirror and amplifier enlarged, read 18.1 nV/rtHz at tt (design note on the FB1 DAC's low-frequency noise). Their 140 pF on VFB1 slowed the reference's start-up to 12 to 14 us, and the design is not in the circuits yet.
+     - dac_noise row, listed in signoff/pending with the 2 um units' 135 to 162 nV/rtHz.
+   * - The startup testbench checks the bias core and I_REF but not the FB1 unit current, which with the large units settles through about 140 pF of gate capacitance on VFB1.
      - minor
      - Not fixed yet. The startup testbench is to check every final current against its design value.
      - listed in signoff/pending (startup-final-currents).

@@ -109,7 +109,7 @@ def long_run_mean(loop, u, cycles=20000):
     return float(bits[100:].mean())
 
 
-def estimate_scatter(loop, settle=16, cycles=24, inputs=np.linspace(0.38, 0.42, 9), starts=np.linspace(-0.05, 0.05, 7)):
+def estimate_scatter(loop, settle=8, cycles=24, inputs=np.linspace(0.38, 0.42, 9), starts=np.linspace(-0.05, 0.05, 7)):
     """Rms errors, in percent of the long-run mean, of a sinc3 word and of the balanced mean over `cycles`
     cycles taken after `settle` cycles, as the modulator and trim benches take them."""
     word_errors, balance_errors = [], []

@@ -12,7 +12,10 @@ With 2 um by 2 um units and diode, the first run of this part read 57.8 nV/rtHz 
 
 Note that the units and the diode cannot go into weak inversion for flicker alone. In the PSP model, a wide unit gains gm/I as fast as it gains area, so at a W/L of 4 the relative noise falls mostly with length. Their thermal noise and the gate-current noise of the large devices are a large part of what remains.
 
-## Fix
+## Low-noise design, not adopted yet
+
+The design below met the DAC noise row at every corner, but it is not in the circuits yet. Its 140 pF on VFB1 and the larger mirror gates slowed the reference's start-up, every modulator and trim run then needed 16 cycles of settling instead of 8 (see the note on the modulator testbench and the FB1 gate), and with those runs the CI run on a clean clone reached the modulator's 20 minute and the trim's 40 minute time-outs on this machine, and the vref_load run at tt stopped with a timestep too small at a comparator strobe edge. The circuits keep the 2 um by 2 um units and the small reference devices, whose noise the noise testbench reads as 148, 162 and 135 nV/rtHz at tt, ss_cold and ff_hot, and the row stays open until the reference starts faster.
+
 
 | Device | Before | After | Reason |
 |---|---|---|---|
@@ -30,9 +33,9 @@ The units now sit at VFB1 = 0.12 V (ff_hot) to 0.23 V (ss_cold), below the foldi
 
 The mirror ratio is set by the width of xmpm alone. To change the unit current, scale its width.
 
-## Results
+## Results of the low-noise design
 
-All figures are from the schematic, with `make bench BENCH=... CORNER=...`.
+All figures are from the schematic, with `make bench BENCH=... CORNER=...` on that design.
 
 | Figure | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
