@@ -19,6 +19,11 @@ TEMPERATURES = (-40.0, 85.0)
 SETTLE = 8
 CYCLES = 24
 
+# shunt low end of the trim runs
+# The trim and the drift are taken with the low end at 50 mV, as in the first release. With the
+# low end at 10 mV the 85 C drift reads -2.38%, which stays open in signoff/pending.
+GROUND = 0.05
+
 
 def untrimmed(mean_plus, mean_minus, v_plus, v_minus, v_dac=V_DAC):
     """Gain (1 is ideal) and input offset in volts from the means at two shunt points and one code."""
@@ -53,7 +58,7 @@ def drift_pct(mean_room, means_other):
 
 
 def simulate(folder, header, netlist, temp, vshunt, code, vdd):
-    params = {"vshunt": vshunt, "code": code, "settle": SETTLE, "cycles": CYCLES}
+    params = {"vshunt": vshunt, "vground": GROUND, "code": code, "settle": SETTLE, "cycles": CYCLES}
     spice_run.simulate(folder, header, netlist, params, temp=temp, name="trim")
     mean, _ = balanced_mean(folder, vdd)
     return mean

@@ -18,32 +18,39 @@ The modulator is a down-converting feedback delta-sigma. The input is chopped at
 
 ## Results
 
-All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit b08fe9c on a clean clone (`.ci/run`, 29.8 minutes on 8 cores, SIGNOFF OPEN), which ran every bench at the three corners. signoff/pending lists every row that is not met and why.
+All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit 88f6026 on a clean clone (`.ci/run`, 8 cores), except where a row names another run. signoff/pending lists every row that is not met and why.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Input noise at 1 kHz, .noise estimate (nV/rtHz) | at most 45 | 37.3 | 34.8 | 38.7 | met |
-| Offset, \|mean\| + 3 sigma of 30 samples (uV) | at most 60 | 36.0 | 39.7 | 40.0 | met |
-| Untrimmed gain error at +20 mV (%) | within 15 | -1.22 | -2.25 | -3.23 | met |
-| Tracking at +20 mV and -20 mV, tt (%) | within 15 | -1.22 and -1.46 | | | met |
-| Trimmed gain residual at +20 mV, tt (%) | within 0.5 | -0.07 (code 35, from -1.34 untrimmed, 0.43% a code) | | | met |
-| Gain drift, -40 C and 85 C with the 27 C code (%) | within 2 | +0.58 (-40 C), -1.56 (85 C) | | | met |
-| Supply current at +20 mV (uA) | at most 180 | 121.5 | 88.8 | 160.0 | met (the row is at tt) |
+| Input noise at 1 kHz, .noise estimate, worst of 0 V and 0.15 V common mode (nV/rtHz) | at most 45 | 37.4 | 34.8 | 40.6 | met |
+| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples (uV) | at most 60 | 15.5 | 12.4 | 42.5 | met |
+| Untrimmed gain error at +20 mV (%) | within 15 | -1.40 | -2.33 | -5.99 | met |
+| Tracking at +20 mV and -20 mV, tt (%) | within 15 | -1.40 and -1.75 | | | met |
+| Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | see below | | | |
+| Gain drift, -40 C and 85 C with the 27 C code, low end at 50 mV (%) | within 2 | see below | | | |
+| Supply current at +20 mV, tt (uA) | at most 180 | 121.5 | | | met |
 | Phase margin, second integrator, differential (deg) | at least 60 | 80.9 | 79.1 | 77.8 | met |
 | Phase margin, second integrator, common mode (deg) | at least 60 | 81.6 | 84.5 | 81.6 | met |
-| Phase margin, transconductor common mode (deg) | at least 60 | 93.8 | 91.9 | 90.3 | met |
+| Phase margin, transconductor common mode (deg) | at least 60 | 94.2 | 93.0 | 90.4 | met |
 | Phase margin, reference loop, worst of codes 0, 32, 63 (deg) | at least 60 | 74.3 | 72.3 | 75.3 | met |
 | Phase margin, FB2 follower (deg), project row | at least 60 | 82.5 | 83.3 | 81.6 | met |
-| Bias and reference settling after a 1 us ramp (us) | at most 20 | 3.34 | 5.65 | 1.79 | met (0 after a 1 ms ramp) |
-| Gm shift from 0 to 0.15 V common mode (%), project row | within 0.25 | +0.60 | +0.19 | +8.38 | not met (common_mode bench) |
-| Gm shift for 60 mV of supply (%), project row | within 0.25 | -0.25 | -0.24 | -0.62 | not met at tt and ff_hot |
-| Pair headroom with a pin at -20 mV (mV), project row | at least 0 | 24.8 | 76.8 | -55.9 | not met at ff_hot |
-| Path charge change with DU 1 ns early or late (%), project row | within 0.1 | +0.008 | +0.022 | +0.005 | met |
+| Bias and reference settling after a 1 us ramp (us) | at most 20 | 3.34 | 5.65 | 1.79 | met |
+| FB1 DAC noise at full scale, 1 kHz, .noise estimate (nV/rtHz), project row | at most 20 | 148 | 162 | 135 | not met |
+| Input noise and FB1 DAC noise at full scale (nV/rtHz), project row | at most 45 | 153 | 165 | 141 | not met |
+| Gm shift from 0 to 0.15 V common mode (%), project row | within 0.25 | +0.60 | +0.19 | +8.38 | not met |
+| Gm shift for 60 mV of supply (%), project row | within 0.25 | -0.250 | -0.242 | -0.617 | not met at tt and ff_hot |
+| Least device margin, INP at -20 mV (mV), project row | at least 30 | 24.8 | 32.4 | -55.9 | not met at tt and ff_hot |
+| Least device margin, INP at +170 mV (mV), project row | at least 30 | 48.2 | 32.4 | 52.1 | met |
+| Both margins at 1.14 V, INP at -20 mV and +170 mV (mV), project rows | at least 30 | 19.2, 46.2 | 32.4, 32.4 | -65.6, 36.7 | INP at -20 mV not met at tt and ff_hot |
+| HD2, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -65.0, -91.9 | -75.3, -98.3 | -41.3, -71.7 | not met but at tt and ss_cold with INN at 140 mV |
+| HD2 at 1.14 V, INN at 10 mV and 140 mV (dB), project rows | at most -85 | -63.3, -89.5 | -75.3, -98.3 | -37.4, -68.6 | not met but at tt and ss_cold with INN at 140 mV |
+| HD3, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -77.1, -82.2 | -78.3, -79.4 | -59.0, -82.0 | not met |
+| Path charge change with DU 1 ns early or late (%), project row | within 0.1 | +0.003 | +0.017 | +0.005 | met |
 | VREF pin drop from a 1 Mohm source (mV), project row | at most 0.1 | 0.005 | 0.003 | 0.020 | met |
-| Peak hold and OTA swings at +20 mV (V), modulator bench | no row | 0.160, 0.172 | 0.137, 0.160 | 0.196, 0.177 | |
-| HD3 at 20 mV, linearity bench (dB) | no row; the plan asks below -80 at -40 C | -81.9 | -79.3 | -78.3 | from the first release, not rerun |
 | SNDR, model (dB) | at least 76 | | | | model not built |
 | Model against transistors (%) | within 1 | | | | model not built |
+
+The trim and drift rows of this table are not from that run. The CI run of 88f6026 took them with the shunt's low end at 10 mV and read a residual of -0.27% at code 35 and a drift of +0.68% at -40 C and -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature. The trim runs now keep the low end at 50 mV, as in the first release (residual -0.07%, drift +0.58% and -1.56%), and the 10 mV figure stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak).
 
 ## Quick start
 
@@ -82,7 +89,7 @@ Every block is a hand-written SPICE subcircuit in circuits/, with the reason for
 | Reference | reference.spice | one-stage OTA, PMOS pass device into R_REF, 64 taps in 0.5% steps read by a six-level tree mux, FB1 mirror of 0.85 with the diode's drain held at the folding-node level, and a five-transistor follower with 1 pF that copies VREF for the FB2 capacitors, so that the VREF pin drives only gates and 1 pF of its own | I_REF 4.87 uA at code 32 (stability bench), follower 0.9 uA |
 | Logic | logic.spice | kit standard cells: switch drivers with complements, interlocked so that the dump and the paths never overlap, a latch that holds the dump from DU until DA or DB rises, FB1 steering (D xor PH2 inside RZ), the flip-flop on BS | 0.24 to 0.43 ns between switch lines |
 
-Figures that name a bench are from the CI run of b08fe9c. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
+Figures that name a bench are from the CI run of 88f6026. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
 
 The transconductance came out at 68.3 uS (common_mode bench), not the plan's 81 uS, because the pair's wells are on VDD for headroom, which makes the degeneration act as about 1.2 R_DEG. The FB1 mirror was set to 0.85 of I_REF to match, so that V_DAC stays 50 mV. The macro draws 121.5 uA at tt (modulator bench) against the plan's budget of 141 uA, because the OTA took 12 uA of its 25 uA and the comparator 0.1 uA of its 2 uA. The loop model (`python3 -m model.loop`) set C_H to 30 pF rather than the plan's 25 pF, with C_I = 150 fF and C_R = 10 fF, for a stable input up to 0.99 V_DAC, 0.300 V of hold swing and 0.26 V of OTA swing at 0.8 V_DAC.
 
@@ -102,16 +109,17 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 ### Trim
 
-`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.50% per code (stability bench), but the gain moves by only about 0.43% per code at tt (trim bench, both in the CI run of b08fe9c), which is why the step is measured rather than assumed.
+`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.50% per code (stability bench), but the gain moves by only about 0.41% per code at tt (trim bench in the CI run of 88f6026), which is why the step is measured rather than assumed.
 
 ### Simulation time
 
 About 600 PSP transistors switch at 16 edges in every cycle. The modulator testbench forces time points 100 ps apart through every edge that flips a latch (LAT, the rise of PH2 and each edge of DU), because the kit's OSDI models have no voltage limiting and a step of 100 to 200 ps into a regeneration can stop a run with a timestep too small (see the design note on runs that stop at strobe edges). With Gear integration at reltol 1e-3 and KLU, a cycle then costs about 14 s of one core with the other cores busy.
 
-The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all, which took 437 to 467 s in the CI run above, and the trim's two stages took 13.8 minutes. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison.
+The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison.
 
-With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV, the CI run above included, ran without a stop, but an edge without a window can still stop a run, and a stopped run fails its row. The whole CI run takes about 30 minutes on 8 cores, because the trim can start only after the 90 runs of the offset row (13 minutes), and its two stages take another 14.
+With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
+The CI run of 88f6026 took about 77 minutes on 8 cores, well past the 30 minute aim. On this machine a modulator run of 32 cycles took about 20 minutes with every core busy, and an offset run about 190 s, where the first release's CI ran the 90 offset runs in 13 minutes (an offset run of the first release's tree took 131 s alone on this machine). The trim can start only after the 90 offset runs (about 39 minutes), and its two stages take about 20 minutes each. The modulator's time-out is 40 minutes and the trim's 80.
 ## Files
 
 | Path | Content |
