@@ -119,7 +119,7 @@ The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in 
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
-The CI run of 88f6026 took about 77 minutes on 8 cores, well past the 30 minute aim. On this machine a modulator run of 32 cycles took about 20 minutes with every core busy, and an offset run about 190 s, where the first release's CI ran the 90 offset runs in 13 minutes (an offset run of the first release's tree took 131 s alone on this machine). The trim can start only after the 90 offset runs (about 39 minutes), and its two stages take about 20 minutes each. The modulator's time-out is 40 minutes and the trim's 80.
+The spec check of the CI run of 88f6026 took 75 minutes on 8 cores, well past the 30 minute aim, and the run was stopped by hand during the fault check that follows it, once the spec check's verdict was known. On this machine a modulator run of 32 cycles took about 20 minutes with every core busy, and an offset run about 190 s, where the first release's CI ran the 90 offset runs in 13 minutes (an offset run of the first release's tree took 131 s alone on this machine). The trim can start only after the 90 offset runs (about 39 minutes), and its two stages take about 20 minutes each. The modulator's time-out is 40 minutes and the trim's 80.
 ## Files
 
 | Path | Content |
