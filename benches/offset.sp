@@ -74,12 +74,13 @@ vfap fap_d 0 pwl(0 {vdd} 550n {vdd} 551n 0 950n 0 951n {vdd} 1050n {vdd} 1051n 0
 + 2050n {vdd} 2051n 0 2450n 0 2451n {vdd} 3550n {vdd} 3551n 0 3950n 0 3951n {vdd} 4u {vdd}) r=0
 rfap fap_d fap 200
 
-* bias, and the FB1 gate from a bench diode
+* bias, and the FB1 gate from a bench diode of two units, as in the reference
 * The reference loop is left out: its error scales the FB1 charge of both units alike,
 * which moves the gain and not the offset, and its tap mux would take most of the run time.
 xbias vdd 0 igm_p igm_n iota_p iota_n iref_n vcm bias
-ifb1 vdd vfb1 4.13u
-xmfb1 vfb1 vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ifb1 vdd vfb1 8.26u
+xmfb1a vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
+xmfb1b vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
 xmrefn iref_n iref_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmotap iota_p iota_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmotan iota_n iota_n 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

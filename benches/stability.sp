@@ -194,6 +194,7 @@ xref ref_vdd 0 ref_vref ref_trim0 ref_trim1 ref_trim2 ref_trim3 ref_trim4 ref_tr
 xrefbiasopen ref_vdd 0 ref_igm_po ref_igm_no ref_iota_po ref_iota_no ref_iref_no ref_vcmo bias
 xrefamp ref_vdd 0 ref_vref ref_fb ref_iref_no ref_gp reference_amp
 xrefcore ref_vdd 0 ref_gp ref_trim0 ref_trim1 ref_trim2 ref_trim3 ref_trim4 ref_trim5 ref_tap ref_vfb1o reference_core
+xrefkick ref_vdd 0 ref_gp ref_vfb1o ref_iref_no reference_kick
 vref_inject ref_fb ref_tap dc 0 ac 0
 iref_inject 0 ref_fb dc 0 ac 0
 xrefloadgpo ref_igm_po ref_igm_po ref_vdd ref_vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -202,10 +203,8 @@ xrefloadgno ref_igm_no ref_igm_no 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.
 xrefloadono ref_iota_no ref_iota_no 0 0 sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FB1 units at the folding-node level
-xrefunita ref_fold ref_vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefunitb ref_fold ref_vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefunitc ref_fold ref_vfb1o 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefunitd ref_fold ref_vfb1o 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefunits ref_fold ref_fold ref_vfb1 0 gm_fb1
+xrefunitso ref_fold ref_fold ref_vfb1o 0 gm_fb1
 vref_fold ref_fold 0 0.25
 
 * supply, reference and bias of the FB2 buffer

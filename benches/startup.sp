@@ -2,6 +2,7 @@
 
 .include ../circuits/bias.spice
 .include ../circuits/reference.spice
+.include ../circuits/gm.spice
 
 .param vdd=1.2
 .param ramp=1u
@@ -33,8 +34,7 @@ xloadgn igm_n igm_n 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u p
 xloadon iota_n iota_n 0 0 sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FB1 units at the folding-node level, and the VCM gate load
-xunita fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xunitb fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunits fold fold vfb1 0 gm_fb1
 vfold fold 0 0.25
 xloadcm vcm 0 cap_cmim w=8u l=8u
 
@@ -58,12 +58,16 @@ run
 * take each current's final value
 let iref = @n.xref.xcore.xmpp.nsg13_lv_pmos[ids]
 let icore = @n.xbias.xmp2.nsg13_lv_pmos[ids]
+let iunits = -i(vfold)
 let last = length(time) - 1
 let iref_end = iref[last]
 let icore_end = icore[last]
+let iunits_end = iunits[last]
 
-* find the last time either current lies outside 1% of its final value
+* find the last time any of the three currents lies outside 1% of its final value
+* The FB1 units follow I_REF through 140 pF of gates, so they settle last.
 let outside = (abs(iref/iref_end - 1) gt 0.01) | (abs(icore/icore_end - 1) gt 0.01)
+let outside = outside | (abs(iunits/iunits_end - 1) gt 0.01)
 let settle_us = 1e6*(vecmax(time*outside) - rampend)
 if settle_us lt 0
   let settle_us = 0

@@ -2,6 +2,7 @@ Essora reference pin load from FB2 switching
 
 .include ../circuits/bias.spice
 .include ../circuits/reference.spice
+.include ../circuits/gm.spice
 .include ../circuits/hold.spice
 .include ../circuits/integrator.spice
 .include ../circuits/ota.spice
@@ -33,6 +34,26 @@ rdu du_src du 200
 rrz rz_src rz 200
 rlat lat_src lat 200
 
+* force time points through every edge that flips a latch
+* As in the modulator testbench: with the FB1 gate's larger load the run stopped with a
+* timestep too small at the LAT fall. The source drives nothing and is written by
+* scripts/time_points.py.
+vstep step 0 pwl(0.00n 0m 0.10n 1m 0.20n 0m 0.30n 1m 0.40n 0m 0.50n 1m 0.60n 0m 0.70n 1m 0.80n 0m
++ 0.90n 1m 1.00n 0m 1.10n 1m 1.20n 0m 1.30n 1m 1.40n 0m 1.50n 1m 1.60n 0m 10.20n 1m 10.30n 0m 10.40n
++ 1m 10.50n 0m 10.60n 1m 10.70n 0m 10.80n 1m 10.90n 0m 11.00n 1m 11.10n 0m 11.20n 1m 11.30n 0m 11.40n
++ 1m 27.90n 0m 28.00n 1m 28.10n 0m 28.20n 1m 28.30n 0m 28.40n 1m 28.50n 0m 28.60n 1m 28.70n 0m 28.80n
++ 1m 28.90n 0m 29.00n 1m 29.10n 0m 29.20n 1m 29.30n 0m 29.40n 1m 29.50n 0m 29.60n 1m 490.20n 0m
++ 490.30n 1m 490.40n 0m 490.50n 1m 490.60n 0m 490.70n 1m 490.80n 0m 490.90n 1m 491.00n 0m 491.10n 1m
++ 491.20n 0m 491.30n 1m 491.40n 0m 505.00n 1m 505.10n 0m 505.20n 1m 505.30n 0m 505.40n 1m 505.50n 0m
++ 505.60n 1m 505.70n 0m 505.80n 1m 505.90n 0m 506.00n 1m 506.10n 0m 506.20n 1m 506.30n 0m 506.40n 1m
++ 506.50n 0m 506.60n 1m 510.20n 0m 510.30n 1m 510.40n 0m 510.50n 1m 510.60n 0m 510.70n 1m 510.80n 0m
++ 510.90n 1m 511.00n 0m 511.10n 1m 511.20n 0m 511.30n 1m 511.40n 0m 990.20n 1m 990.30n 0m 990.40n 1m
++ 990.50n 0m 990.60n 1m 990.70n 0m 990.80n 1m 990.90n 0m 991.00n 1m 991.10n 0m 991.20n 1m 991.30n 0m
++ 991.40n 1m 997.90n 0m 998.00n 1m 998.10n 0m 998.20n 1m 998.30n 0m 998.40n 1m 998.50n 0m 998.60n 1m
++ 998.70n 0m 998.80n 1m 998.90n 0m 999.00n 1m 999.10n 0m 999.20n 1m 999.30n 0m 999.40n 1m 999.50n 0m
++ 999.60n 1m 999.70n 0m 999.80n 1m 999.90n 0m 1000n 0m) r=0
+rstep step 0 1k
+
 * trim code 32
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vdd}
@@ -50,8 +71,7 @@ xreference vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 iref_n vfb1 vfb2 refer
 * loads of the lines that the front end would take
 xloadgp igm_p igm_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xloadgn igm_n igm_n 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-xunita fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xunitb fold vfb1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunits fold fold vfb1 0 gm_fb1
 vfold fold 0 0.25
 
 * hold capacitors at the common mode in place of the demodulator

@@ -113,10 +113,10 @@ cwfb fb VSS 2f $ estimated wire load
 
 * FB1 units on their own, so that the noise testbench can hold their drains
 .subckt gm_fb1 FA FB VFB1 VSS
-xmfa FA VFB1 VSS VSS sg13_lv_nmos w=2u l=2u $ copy of the reference diode, I_REF
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfb FB VFB1 VSS VSS sg13_lv_nmos w=2u l=2u $ as xmfa
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfa FA VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 $ copy of the reference diode, long for flicker, W/L of 4 keeps vdss near 0.16 V at ff_hot
++ as=37.1p ad=26.6p ps=212.12u pd=141.52u
+xmfb FB VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 $ as xmfa
++ as=37.1p ad=26.6p ps=212.12u pd=141.52u
 .ends gm_fb1
 
 .subckt gm_cmfb VDD VSS OUTP OUTN cmc vpr P1 P1N P2 P2N IGM_P VCM

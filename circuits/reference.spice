@@ -6,28 +6,35 @@
 * The output is taken on the VREF side, so the loop through the PMOS pass device is negative.
 xmtd IREF_N IREF_N VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the 2 uA line
 xmt tail IREF_N VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA tail, copy of xmtd
-xma GP VREF tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; input pair, 1 uA each, area traded against the tap pole
-xmb ob FB tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of xma
-xmlb ob ob VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; load diode, short to keep the mirror pole far above unity gain
-xmla GP ob VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of xmlb
-xcp GP VDD cap_cmim w=70u l=70u ; 7.4 pF dominant pole, unity gain near 0.9 MHz
+xma GP VREF tail VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; input pair, 1 uA each, 100 um2 because its flicker reaches the FB1 current unchopped
+xmb ob FB tail VSS sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of xma
+xmlb ob ob VDD VDD sg13_lv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; load diode, long for low gm and flicker, mirror pole near 1.4 MHz
+xmla GP ob VDD VDD sg13_lv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of xmlb
+xcp GP VDD cap_cmim w=70u l=70u ; 7.4 pF, with the mirror gates sets the dominant pole, unity gain near 0.2 MHz
 .ends reference_amp
 
 .subckt reference_core VDD VSS GP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TAP VFB1
 
 * pass device and FB1 mirror
-xmpp top GP VDD VDD sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; I_REF at about 0.2 V overdrive, large for matching
-xmpm VFB1 GP VDD VDD sg13_lv_pmos w=13.6u l=8u ng=4 as=3.6p ad=2.58p ps=22.3u pd=14.9u ; 0.85 of I_REF into the FB1 diode, so a unit moves Gm*V_DAC*T_INT at the measured Gm of 69 uS
-xmpr vcf GP VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one xmpp finger, I_REF/4
+xmpp top GP VDD VDD sg13_lv_pmos w=24u l=32u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; I_REF, long for flicker, vdss 0.3 V against 0.45 V of room at code 0 and ss_cold
+xmpm fbx GP VDD VDD sg13_lv_pmos w=46.2u l=32u ng=8 as=10.51p ad=8.78p ps=61.39u pd=49.24u ; 0.85 of I_REF per unit, times 2 for the diode pair and 9/8 for xmns
+xmpr vcf GP VDD VDD sg13_lv_pmos w=6u l=32u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one xmpp finger, I_REF/4
 
 * FB1 diode with its drain at the folding-node level
 * I_REF/4 through R_F (twice R(32)) drops 0.25 V at code 32, and the cascode copies that
-* level onto the unit's drain, so the FB1 units copy I_REF at the folding-node voltage.
-xmnf fbs VFB1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; exactly an FB1 unit
-xmnfc VFB1 vcf fbs VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode, weak inversion
-xmng vcf vcf rf VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; quarter of xmnfc at a quarter of the current
+* level onto the diode drains, so the diode matches the FB1 units at the folding-node voltage.
+* The diode is two units, because its noise reaches both units together.
+* The unit gate sits 0.1 to 0.2 V below the folding node, too low for a cascode drain, so the
+* cascode drain fbx is held one NMOS diode drop above VFB1 by xmnl. That current returns
+* through xmns, tied as a plain diode, so its drain-voltage error reaches the FB1 current
+* only in the ratio 1 to 8.
+xmnfa fbs VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u ; exactly an FB1 unit
+xmnfb fbs VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u ; exactly an FB1 unit
+xmnfc fbx vcf fbs VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; cascode, weak inversion
+xmng vcf vcf rf VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; an eighth of xmnfc at an eighth of the current
 xrf rf VSS VSS rppd w=0.5u l=399u b=0 ; R_F, twice R(32)
-xcf VFB1 VSS cap_cmim w=26u l=26u ; 1 pF, holds VFB1 against kicks from the FB1 drains
+xmnl fbx fbx VFB1 VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.4 to 0.5 V of shift in strong inversion, keeps xmnfc saturated at ff_hot
+xmns VFB1 VFB1 VSS VSS sg13_lv_nmos w=35u l=35u as=11.9p ad=11.9p ps=70.68u pd=70.68u ; an eighth of the diode pair, sinks the shifter current
 
 * trim string
 * R(code) is the 34 units below t0 plus code steps, and the top of the string is tap 63.
@@ -277,10 +284,32 @@ xmbo OUT mirror VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xcbd OUT VSS cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole near 1 MHz, so a 10 mV C_R kick settles within a half
 .ends reference_buffer
 
+.subckt reference_kick VDD VSS GP VFB1 IREF_N
+
+* pull GP down until I_REF passes half its value
+* At power-up the compensation capacitor holds GP at VDD, and the amplifier's 2 uA tail
+* alone took 4 us to bring 24 pF of mirror gates down to the PMOS threshold.
+xmgc low GP VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one xmpp finger in six, I_REF/24
+xmgs low IREF_N VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.1 uA, so the kick ends near half of I_REF
+xinvg lowb low VDD VSS sg13g2_inv_1 ; both inputs sit at a rail once settled
+xmgk gpk lowb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xmgi GP IREF_N gpk VSS sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 uA, four copies of the tail diode
+
+* charge VFB1 until the units pass a quarter of their current
+* With 9 uA from xmpm alone the 140 pF of unit gates took 3 us more. The kick must end
+* well below the final level, because only xmns discharges an overshoot.
+xmvc vlow GP VDD VDD sg13_lv_pmos w=1u l=64u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 uA, a quarter of the replica's final current
+xmvr vlow VFB1 VSS VSS sg13_lv_nmos w=14u l=35u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; a tenth of a unit, 0.41 uA
+xinvv vlowb vlow VDD VSS sg13g2_inv_1 ; both inputs sit at a rail once settled
+xmvk vk GP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 6 uA, short for a small GP load
+xmvs VFB1 vlowb vk VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+.ends reference_kick
+
 * The loops are closed at the top level so that the stability testbench can open them.
 .subckt reference VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF_N VFB1 VFB2
 xamp VDD VSS VREF tap IREF_N gp reference_amp
 xcore VDD VSS gp TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tap VFB1 reference_core
+xkick VDD VSS gp VFB1 IREF_N reference_kick
 
 * buffer the FB2 level so that the VREF pin drives gates only
 xbuffer VDD VSS VREF VFB2 VFB2 IREF_N reference_buffer

@@ -1,11 +1,11 @@
-"""Write the forced time points of the modulator testbench"""
+"""Write the forced time points of the clocked testbenches"""
 
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches/modulator.sp"
+BENCHES = (ROOT / "benches/modulator.sp", ROOT / "benches/vref_load.sp")
 
 # windows within one 1000 ns cycle, in ns, where a latch flips: DU edges, LAT fall, PH2 rise, LAT rise
 WINDOWS = ((0.0, 1.6), (10.2, 11.4), (27.9, 29.6), (490.2, 491.4), (505.0, 506.6), (510.2, 511.4),
@@ -37,12 +37,13 @@ def source_text(windows=WINDOWS, spacing=SPACING, width=100):
 
 
 def main():
-    text = BENCH.read_text()
-    if not SOURCE.search(text):
-        print(f"no vstep source in {BENCH}", file=sys.stderr)
-        return 1
-    BENCH.write_text(SOURCE.sub(lambda _: source_text(), text, count=1))
-    print(f"wrote the time points of {BENCH}")
+    for bench in BENCHES:
+        text = bench.read_text()
+        if not SOURCE.search(text):
+            print(f"no vstep source in {bench}", file=sys.stderr)
+            return 1
+        bench.write_text(SOURCE.sub(lambda _: source_text(), text, count=1))
+        print(f"wrote the time points of {bench}")
     return 0
 
 

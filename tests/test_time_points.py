@@ -1,4 +1,4 @@
-"""Tests of the modulator testbench's forced time points"""
+"""Tests of the clocked testbenches' forced time points"""
 
 import re
 import sys
@@ -17,9 +17,10 @@ def corners(text):
     return [float(word.rstrip("n")) for word in body[0::2]]
 
 
-def test_bench_holds_the_written_source():
-    bench = (ROOT / "benches/modulator.sp").read_text()
-    assert time_points.SOURCE.search(bench)[0] == time_points.source_text()
+@pytest.mark.parametrize("bench", ["modulator.sp", "vref_load.sp"])
+def test_bench_holds_the_written_source(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    assert time_points.SOURCE.search(text)[0] == time_points.source_text()
 
 
 def test_corners_rise_through_one_cycle():
