@@ -286,21 +286,31 @@ xcbd OUT VSS cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole near 1 MHz, so a 10 
 
 .subckt reference_kick VDD VSS GP VFB1 IREF_N
 
-* pull GP down until I_REF passes half its value
+* pull GP down until I_REF passes 70% of its value
 * At power-up the compensation capacitor holds GP at VDD, and the amplifier's 2 uA tail
-* alone took 4 us to bring 24 pF of mirror gates down to the PMOS threshold.
-xmgc low GP VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one xmpp finger in six, I_REF/24
-xmgs low IREF_N VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.1 uA, so the kick ends near half of I_REF
-xinvg lowb low VDD VSS sg13g2_inv_1 ; both inputs sit at a rail once settled
+* alone took 4 us to bring 24 pF of mirror gates down to the PMOS threshold. The copy is
+* short, because a 32 um channel's charge lagged the falling gate and held the kick on
+* past the final current.
+xmgc low GP VDD VDD sg13_lv_pmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; I_REF/8
+xmgs low IREF_N VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.29 uA, the kick starts below half of I_REF
+xinvg lowb low VDD VSS sg13g2_inv_1
 xmgk gpk lowb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 xmgi GP IREF_N gpk VSS sg13_lv_nmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 uA, four copies of the tail diode
 
-* charge VFB1 until the units pass a quarter of their current
-* With 9 uA from xmpm alone the 140 pF of unit gates took 3 us more. The kick must end
-* well below the final level, because only xmns discharges an overshoot.
+* hold the GP kick on to 70% of I_REF
+* Without hysteresis it chattered while a slow supply ramp passed 0.3 to 0.8 V.
+xmgh low lowb gph VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xmghs gph IREF_N VSS VSS sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.16 uA more sink while the kick is on
+
+* charge VFB1 while the units are low
+* With 9 uA from xmpm alone the 140 pF of unit gates took 3 us more. The replica must
+* keep the units' 35 um length, because at a shorter length its current at the same gate
+* voltage fell 2 to 20 times over the corners. Its channel charge lags the rising VFB1, so
+* the kick ends near the final current rather than at a quarter of it, and the units
+* overshoot by 2 to 5% before the diodes pull VFB1 back.
 xmvc vlow GP VDD VDD sg13_lv_pmos w=1u l=64u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 uA, a quarter of the replica's final current
 xmvr vlow VFB1 VSS VSS sg13_lv_nmos w=14u l=35u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; a tenth of a unit, 0.41 uA
-xinvv vlowb vlow VDD VSS sg13g2_inv_1 ; both inputs sit at a rail once settled
+xinvv vlowb vlow VDD VSS sg13g2_inv_1
 xmvk vk GP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 6 uA, short for a small GP load
 xmvs VFB1 vlowb vk VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 .ends reference_kick

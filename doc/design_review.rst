@@ -89,11 +89,41 @@ The front end was then measured as the product drives it, with the shunt's low e
      - dac_noise (at most 20 nV/rtHz) and noise_with_dac (at most the specification's 45 nV/rtHz) rows at every corner.
    * - FB1 units of about 200 um2 cannot meet both the noise and the saturation budget. At 4.2 uA, 28/7 um gave an estimated 37.4 nV/rtHz, 14/14 um 25.5 nV/rtHz with 64 mV of margin, and 10/20 um 20.2 nV/rtHz but only 16 mV over vdss at ff_hot.
      - moderate
-     - Units of 140 by 35 um (4,900 um2 each, vdss 0.156 V at ff_hot) and a diode of two such units, whose drains a level-shifted cascode holds at the folding-node level, with the reference's mirror and amplifier enlarged, read 18.1 nV/rtHz at tt (design note on the FB1 DAC's low-frequency noise). Their 140 pF on VFB1 slowed the reference's start-up to 12 to 14 us, and the design is not in the circuits yet.
-     - dac_noise row, listed in signoff/pending with the 2 um units' 135 to 162 nV/rtHz.
+     - Units of 140 by 35 um (4,900 um2 each, vdss 0.156 V at ff_hot) and a diode of two such units, whose drains a level-shifted cascode holds at the folding-node level, with the reference's mirror and amplifier enlarged, read 18.1 nV/rtHz at tt (design note on the FB1 DAC's low-frequency noise). Their 140 pF on VFB1 slowed the reference's start-up to 9 to 12 us, so the reference now has a start-up kick on its mirror gate and on VFB1 (note on the modulator testbench and the FB1 gate).
+     - dac_noise row (at most 20 nV/rtHz) and noise_with_dac row at every corner.
    * - The startup testbench checks the bias core and I_REF but not the FB1 unit current, which with the large units settles through about 140 pF of gate capacitance on VFB1.
      - minor
-     - Not fixed yet. The startup testbench is to check every final current against its design value.
-     - listed in signoff/pending (startup-final-currents).
+     - The startup testbench now requires the units' current to settle within 1% as well. It does not yet check the final currents against their design values.
+     - bias_startup row at every corner; the final-current check is listed in signoff/pending (startup-final-currents).
 
 The reviewer reproduced every single-device figure of the headroom document and found no fault in its arithmetic. It found one stack that fits on headroom alone, a 10/1 pair with wells on the sources, cascoded tails, 74/4 bottom sources and the new units, with 35 mV over saturation at ff_hot and 0.31 V for the tails at ss_cold. Its 2/gm of about 10 kohm equals R_DEG, and the wider bottom sources raise their gm by 29%, so it fails the noise and linearity budgets, and the conclusion of the document stands.
+
+Review of the reference's start-up kick
+---------------------------------------
+
+The low-noise FB1 DAC went into the circuits with a start-up kick in the reference (note on the modulator testbench and the FB1 gate). A reviewer who had no part in the kick ran 15 startup testbench runs with extra probes, at the three corners, at ff with 1.14 V and 85 C and at ss with 1.26 V and -40 C, after 1 us and 1 ms ramps and a 10 ns step, and worked the mismatch of the comparators by hand from the kit's coefficients. It ran no modulator or stability testbench. Every run settled within the 20 us row (3.2 to 4.5 us), every FB1 current was within 0.006% of its final value by 8 us, and both kicks stayed off in steady state at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - During a 1 ms ramp the GP kick switched on 46 times at tt, 229 at ff_hot and 253 at ff with 1.14 V, while VDD passed 0.3 to 0.8 V, with bursts of up to 6.3 uA.
+     - minor
+     - The GP comparator has 0.16 uA of hysteresis. Each kick now turns on once during a 1 ms ramp at tt, ss_cold and ff_hot.
+     - bias_startup row at 1 ms; the count of turn-ons was read from probes in runs made while designing, not in CI.
+   * - Both kicks ended late: the GP kick at 0.72 to 1.08 of I_REF and the VFB1 kick at 0.83 to 1.03 of the unit current, with overshoots up to 10% (I_REF, ff_hot) and 5.3% (units, ss with 1.26 V). The 32 um GP copy's channel charge lags a falling gate, and so does the 35 um replica's.
+     - moderate
+     - The GP copy is 12 um long. The replica keeps the units' length, because a shorter one carried 2 to 20 times less current than its W/L says over the corners (single-device runs), so the VFB1 kick still ends near the final current, and its comment says so. Overshoots are now 1.9% and 11% of I_REF and 0.7% and 2.1% of the units at tt and ff_hot.
+     - bias_startup row, which now includes the unit current.
+   * - The GP comparator's input sat 0.2 V below VDD at ff_hot, so its inverter drew 0.27 uA, and the kick 0.59 uA in all.
+     - minor
+     - The shorter copy brings the input to within 0.2 mV of the rail at ff_hot.
+     - supply_current row at tt.
+   * - The VFB1 kick's switch leaks 3.7 nA into VFB1 at ff_hot (0.04 nA at tt), which raises each unit by about 0.036%, a gain error and a drift of that size from 27 C to 85 C.
+     - minor
+     - None. It is within the trim and a fiftieth of the drift row.
+     - gain_drift row at tt.

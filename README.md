@@ -80,13 +80,13 @@ Every block is a hand-written SPICE subcircuit in circuits/, with the reason for
 | Block | File | Content | Key figures (tt, schematic) |
 |---|---|---|---|
 | Transconductor | gm.spice | NMOS input chopper, PMOS pair (576 um / 0.5 um) in weak inversion with wells on VDD, split 30 uA tails, R_DEG of four shared rppd units (10.2 kohm) in two halves, NMOS folded cascode with 37 uA bottom sources and one FB1 unit per side, 10 uA top sources under 40 um / 0.5 um PMOS cascodes, switched-capacitor common-mode loop | Gm 68.3 uS, 83.6 uA (common_mode bench) |
-| FB1 units | gm.spice | two NMOS units of 2 um / 2 um without cascode (subcircuit gm_fb1), steered by NMOS switches | 4.15 uA each at code 32 |
+| FB1 units | gm.spice | two NMOS units of 140 um / 35 um in four fingers without cascode (subcircuit gm_fb1), steered by NMOS switches | 4.12 uA each at code 32 (startup bench) |
 | Demodulator | demod.spice | transmission-gate paths A (straight) and B (crossed) with 0.3 um NMOS halves, dump switch and equaliser | 2.6 kohm a path at ss_cold |
 | Hold capacitors | hold.spice | two 15 pF halves per path with bottom plates on opposite nodes | C_H = 30 pF per path |
 | Second integrator | integrator.spice, ota.spice | double-sampled, bottom-plate sampling (its own subcircuit, which the offset bench also uses as the hold capacitors' load), C_S = 50 fF, C_I = 150 fF, C_R = 10 fF charged from the reference's FB2 buffer; NMOS-input folded-cascode OTA with a four-capacitor switched-capacitor CMFB | |
 | Comparator | comparator.spice | StrongARM, skewed buffers and a NAND latch | |
 | Bias | bias.spice | PMOS beta multiplier, K = 8, R_B of 27 shared units, start-up that turns off, 2 uA lines to each block, VCM from a 785 kohm divider | 11.2 uA |
-| Reference | reference.spice | one-stage OTA, PMOS pass device into R_REF, 64 taps in 0.5% steps read by a six-level tree mux, FB1 mirror of 0.85 with the diode's drain held at the folding-node level, and a five-transistor follower with 1 pF that copies VREF for the FB2 capacitors, so that the VREF pin drives only gates and 1 pF of its own | I_REF 4.87 uA at code 32 (stability bench), follower 0.9 uA |
+| Reference | reference.spice | one-stage OTA, PMOS pass device into R_REF, 64 taps in 0.5% steps read by a six-level tree mux, FB1 mirror of 0.85 into a diode of two units whose drains a level-shifted cascode holds at the folding-node level, a start-up kick on the mirror gate and on VFB1, and a five-transistor follower with 1 pF that copies VREF for the FB2 capacitors, so that the VREF pin drives only gates and 1 pF of its own | I_REF 4.87 uA at code 32 (stability bench), follower 0.9 uA |
 | Logic | logic.spice | kit standard cells: switch drivers with complements, interlocked so that the dump and the paths never overlap, a latch that holds the dump from DU until DA or DB rises, FB1 steering (D xor PH2 inside RZ), the flip-flop on BS | 0.24 to 0.43 ns between switch lines |
 
 Figures that name a bench are from the CI run of 88f6026. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
@@ -99,7 +99,9 @@ The shunt's low end is the fixed pin (INN) and its high end (INP) carries the si
 
 In this drive the transconductor is not linear enough. Its Gm rises with the common mode, mostly through the body effect of a pair whose wells sit on VDD, and at ff_hot a pin at -20 mV pushes the pair out of saturation. HD2 and HD3, the device margin with INP at -20 mV and the Gm shift over the common-mode range miss their rows, and signoff/pending gives each figure. The stack budget in the Front-end headroom document (doc/) shows that at 1.14 V a pair whose wells sit on their sources needs a level shift at ff_hot that leaves no room for its tails at ss_cold, and the design note on the linear front end records four redesigns that were simulated and not adopted.
 
-The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. With the 2 um units it is far above its row. A design with 140 um by 35 um units met the row (18.1 nV/rtHz) but slowed the reference's start-up too much for the modulator runs in CI, and it is described in the design note on the FB1 DAC's low-frequency noise.
+The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. The units and their two-unit diode are 140 um by 35 um, and the reference's pass device, mirror and amplifier are long devices, so the DAC adds about 18 nV/rtHz (design note on the FB1 DAC's low-frequency noise). The 2 um units they replaced gave 135 to 162 nV/rtHz.
+
+The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate, which slowed the reference's start-up to 9 to 12 us. A start-up kick pulls the mirror gate down until I_REF reaches about half its value, and charges VFB1 until the units reach about a quarter of theirs. Each part is switched by a current comparator that sits at a rail once the reference has settled, so the kick draws no current and adds no noise in operation. The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
 
 ### Timing
 

@@ -12,10 +12,9 @@ With 2 um by 2 um units and diode, the first run of this part read 57.8 nV/rtHz 
 
 Note that the units and the diode cannot go into weak inversion for flicker alone. In the PSP model, a wide unit gains gm/I as fast as it gains area, so at a W/L of 4 the relative noise falls mostly with length. Their thermal noise and the gate-current noise of the large devices are a large part of what remains.
 
-## Low-noise design, not adopted yet
+## Fix
 
-The design below met the DAC noise row at every corner, but it is not in the circuits yet. Its 140 pF on VFB1 and the larger mirror gates slowed the reference's start-up, every modulator and trim run then needed 16 cycles of settling instead of 8 (see the note on the modulator testbench and the FB1 gate), and with those runs the CI run on a clean clone reached the modulator's 20 minute and the trim's 40 minute time-outs on this machine, and the vref_load run at tt stopped with a timestep too small at a comparator strobe edge. The circuits keep the 2 um by 2 um units and the small reference devices, whose noise the noise testbench reads as 148, 162 and 135 nV/rtHz at tt, ss_cold and ff_hot, and the row stays open until the reference starts faster.
-
+The units, their diode and the reference's mirror and amplifier were enlarged as below. The design first stayed out of the circuits, because its 140 pF on VFB1 and the larger mirror gates slowed the reference's start-up to 9 to 12 us and every modulator and trim run would have needed twice the settling (see the note on the modulator testbench and the FB1 gate). It went in once the reference had a start-up kick.
 
 | Device | Before | After | Reason |
 |---|---|---|---|
@@ -33,16 +32,17 @@ The units now sit at VFB1 = 0.12 V (ff_hot) to 0.23 V (ss_cold), below the foldi
 
 The mirror ratio is set by the width of xmpm alone. To change the unit current, scale its width.
 
-## Results of the low-noise design
+## Results
 
-All figures are from the schematic, with `make bench BENCH=... CORNER=...` on that design.
+All figures are from the schematic, with `make bench BENCH=... CORNER=...` while the design was made, before the start-up kick unless a row says otherwise.
 
 | Figure | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dac_noise_nv (nV/rtHz) | noise | 18.1 | 18.0 | 18.1 |
+| dac_noise_nv (nV/rtHz), with the kick | noise | 18.1 | 18.0 | 18.1 |
+| noise_total_nv (nV/rtHz), with the kick | noise | 41.9 | 39.5 | 44.9 |
 | FB1 current, both units (uA) | noise | 8.27 | 7.57 | 9.11 |
-| reference_pm_deg, worst of codes 0, 32, 63 (deg) | stability | 67.3 | 63.6 | 69.1 |
-| settle_us after a 1 us ramp (us) | startup | 8.95 | 12.3 | 6.2 |
+| reference_pm_deg, worst of codes 0, 32, 63 (deg) | stability | 67.3 | 63.6 (64.6 with the kick) | 69.1 |
+| settle_us after a 1 us ramp, without the kick (us) | startup | 8.95 | 12.3 | 6.2 |
 | vref_buffer_pm_deg (deg) | stability | 82.5 | 83.3 | 81.6 |
 | unit_margin_low_mv (mV) | common_mode | | | 116 |
 
@@ -61,6 +61,6 @@ The noise contributions at tt, as densities at the input:
 
 The common_mode testbench reads the unit margin with the present transconductor, whose folding nodes sit near 0.27 V at ff_hot. With the unit's vdss of 0.156 V at ff_hot, a drain at 0.20 V less the 5 mV switch drop leaves 39 mV. The mirror carries 5.2 uA more than before at tt, so the macro's supply current rises by that much.
 
-The larger gate area on the mirror gate lowered the reference loop's unity-gain frequency from about 0.9 MHz to about 0.2 MHz, and the margin went from 72 to 75 degrees to 64 to 69 degrees, with the larger amplifier devices adding poles of their own. The mirror gate also takes longer to slew at start-up (settle_us was 3.3, 5.7 and 1.8 us before). Both rows stay met.
+The larger gate area on the mirror gate lowered the reference loop's unity-gain frequency from about 0.9 MHz to about 0.2 MHz, and the margin went from 72 to 75 degrees to 64 to 69 degrees, with the larger amplifier devices adding poles of their own. The mirror gates now set most of the dominant pole, so the compensation capacitor adds only about 9 degrees (55.8 degrees without it at ss_cold).
 
 The offset testbench first read about +20 uV more with these units at tt, and 34 to 56 uV at ss_cold. That was the hold capacitors' leak read at the state that start-up left behind, not the units (see the note on the offset testbench's state leak). With the leak removed the testbench reads -2.3 uV at tt with no mismatch, against -2.2 uV with the 2 um units, and its stand-in diode is now two units, as in the reference. The modulator at tt reads a gain error of +1.40% at +20 mV and +2.07% at -20 mV (was -1.22% and -1.46%), and draws 126.4 uA.
