@@ -121,7 +121,7 @@ The low-noise FB1 DAC went into the circuits with a start-up kick in the referen
      - bias_startup row, which now includes the unit current.
    * - The GP comparator's input sat 0.2 V below VDD at ff_hot, so its inverter drew 0.27 uA, and the kick 0.59 uA in all.
      - minor
-     - The shorter copy brings the input to within 0.2 mV of the rail at ff_hot.
+     - The 12 um copy carries about twice the sink current at every corner, and the inverter's output sat within 0.2 mV of ground at ff_hot. The kick's current was not measured again.
      - supply_current row at tt.
    * - The VFB1 kick's switch leaks 3.7 nA into VFB1 at ff_hot (0.04 nA at tt), which raises each unit by about 0.036%, a gain error and a drift of that size from 27 C to 85 C.
      - minor
