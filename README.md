@@ -18,39 +18,39 @@ The modulator is a down-converting feedback delta-sigma. The input is chopped at
 
 ## Results
 
-All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit 88f6026 on a clean clone (`.ci/run`, 8 cores), except where a row names another run. signoff/pending lists every row that is not met and why.
+All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit b721c71 on a clean clone (`.ci/run`, 8 cores, exit 0, SIGNOFF OPEN). signoff/pending lists every row that is not met and why.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Input noise at 1 kHz, .noise estimate, worst of 0 V and 0.15 V common mode (nV/rtHz) | at most 45 | 37.4 | 34.8 | 40.6 | met |
-| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples (uV) | at most 60 | 15.5 | 12.4 | 42.5 | met |
-| Untrimmed gain error at +20 mV (%) | within 15 | -1.40 | -2.33 | -5.99 | met |
-| Tracking at +20 mV and -20 mV, tt (%) | within 15 | -1.40 and -1.75 | | | met |
-| Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | see below | | | |
-| Gain drift, -40 C and 85 C with the 27 C code, low end at 50 mV (%) | within 2 | see below | | | |
-| Supply current at +20 mV, tt (uA) | at most 180 | 121.5 | | | met |
+| Input noise at 1 kHz, .noise estimate, worst of 0 V and 0.15 V common mode (nV/rtHz) | at most 45 | 37.8 | 35.1 | 41.0 | met |
+| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples (uV) | at most 60 | 14.1 | 16.4 | 52.6 | met |
+| Untrimmed gain error at +20 mV (%) | within 15 | -0.56 | -0.94 | -4.97 | met |
+| Tracking at +20 mV and -20 mV, tt (%) | within 15 | -0.56 and -0.76 | | | met |
+| Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | +0.19 (code 33) | | | met |
+| Gain drift, -40 C and 85 C with the 27 C code, low end at 50 mV (%) | within 2 | +0.72 and -1.73 | | | met |
+| Supply current at +20 mV, tt (uA) | at most 180 | 127.0 | | | met |
 | Phase margin, second integrator, differential (deg) | at least 60 | 80.9 | 79.1 | 77.8 | met |
 | Phase margin, second integrator, common mode (deg) | at least 60 | 81.6 | 84.5 | 81.6 | met |
-| Phase margin, transconductor common mode (deg) | at least 60 | 94.2 | 93.0 | 90.4 | met |
-| Phase margin, reference loop, worst of codes 0, 32, 63 (deg) | at least 60 | 74.3 | 72.3 | 75.3 | met |
+| Phase margin, transconductor common mode (deg) | at least 60 | 93.0 | 91.8 | 89.0 | met |
+| Phase margin, reference loop, worst of codes 0, 32, 63 (deg) | at least 60 | 67.9 | 64.3 | 69.7 | met |
 | Phase margin, FB2 follower (deg), project row | at least 60 | 82.5 | 83.3 | 81.6 | met |
-| Bias and reference settling after a 1 us ramp (us) | at most 20 | 3.34 | 5.65 | 1.79 | met |
-| FB1 DAC noise at full scale, 1 kHz, .noise estimate (nV/rtHz), project row | at most 20 | 148 | 162 | 135 | not met |
-| Input noise and FB1 DAC noise at full scale (nV/rtHz), project row | at most 45 | 153 | 165 | 141 | not met |
-| Gm shift from 0 to 0.15 V common mode (%), project row | within 0.25 | +0.60 | +0.19 | +8.38 | not met |
-| Gm shift for 60 mV of supply (%), project row | within 0.25 | -0.250 | -0.242 | -0.617 | not met at tt and ff_hot |
-| Least device margin, INP at -20 mV (mV), project row | at least 30 | 24.8 | 32.4 | -55.9 | not met at tt and ff_hot |
-| Least device margin, INP at +170 mV (mV), project row | at least 30 | 48.2 | 32.4 | 52.1 | met |
-| Both margins at 1.14 V, INP at -20 mV and +170 mV (mV), project rows | at least 30 | 19.2, 46.2 | 32.4, 32.4 | -65.6, 36.7 | INP at -20 mV not met at tt and ff_hot |
-| HD2, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -65.0, -91.9 | -75.3, -98.3 | -41.3, -71.7 | not met but at tt and ss_cold with INN at 140 mV |
-| HD2 at 1.14 V, INN at 10 mV and 140 mV (dB), project rows | at most -85 | -63.3, -89.5 | -75.3, -98.3 | -37.4, -68.6 | not met but at tt and ss_cold with INN at 140 mV |
-| HD3, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -77.1, -82.2 | -78.3, -79.4 | -59.0, -82.0 | not met |
-| Path charge change with DU 1 ns early or late (%), project row | within 0.1 | +0.003 | +0.017 | +0.005 | met |
-| VREF pin drop from a 1 Mohm source (mV), project row | at most 0.1 | 0.005 | 0.003 | 0.020 | met |
+| Bias, reference and FB1 unit settling after a 1 us ramp (us) | at most 20 | 3.18 | 4.71 | 3.40 | met |
+| FB1 DAC noise at full scale, 1 kHz, .noise estimate (nV/rtHz), project row | at most 20 | 18.1 | 18.0 | 18.1 | met |
+| Input noise and FB1 DAC noise at full scale (nV/rtHz), project row | at most 45 | 41.9 | 39.5 | 44.9 | met |
+| Gm shift from 0 to 0.15 V common mode (%), project row | within 0.25 | +0.60 | +0.19 | +8.44 | not met |
+| Gm shift for 60 mV of supply (%), project row | within 0.25 | -0.251 | -0.246 | -0.618 | not met at tt and ff_hot |
+| Least device margin, INP at -20 mV (mV), project row | at least 30 | 24.6 | 32.4 | -56.0 | not met at tt and ff_hot |
+| Least device margin, INP at +170 mV (mV), project row | at least 30 | 48.2 | 32.4 | 52.2 | met |
+| Both margins at 1.14 V, INP at -20 mV and +170 mV (mV), project rows | at least 30 | 18.9, 46.2 | 32.4, 32.4 | -65.8, 36.7 | INP at -20 mV not met at tt and ff_hot |
+| HD2, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -65.0, -91.8 | -75.2, -98.5 | -41.2, -71.6 | not met but at tt and ss_cold with INN at 140 mV |
+| HD2 at 1.14 V, INN at 10 mV and 140 mV (dB), project rows | at most -85 | -63.3, -89.4 | -75.2, -98.5 | -37.3, -68.5 | not met but at tt and ss_cold with INN at 140 mV |
+| HD3, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -77.1, -82.3 | -78.3, -79.4 | -59.0, -82.1 | not met |
+| Path charge change with DU 1 ns early or late (%), project row | within 0.1 | +0.003 | +0.009 | +0.005 | met |
+| VREF pin drop from a 1 Mohm source (mV), project row | at most 0.1 | 0.012 | 0.004 | 0.062 | met |
 | SNDR, model (dB) | at least 76 | | | | model not built |
 | Model against transistors (%) | within 1 | | | | model not built |
 
-The trim and drift rows of this table are not from that run. The CI run of 88f6026 took them with the shunt's low end at 10 mV and read a residual of -0.27% at code 35 and a drift of +0.68% at -40 C and -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature. The trim runs now keep the low end at 50 mV, as in the first release (residual -0.07%, drift +0.58% and -1.56%), and the 10 mV figure stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak).
+The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
 
 ## Quick start
 
@@ -86,10 +86,10 @@ Every block is a hand-written SPICE subcircuit in circuits/, with the reason for
 | Second integrator | integrator.spice, ota.spice | double-sampled, bottom-plate sampling (its own subcircuit, which the offset bench also uses as the hold capacitors' load), C_S = 50 fF, C_I = 150 fF, C_R = 10 fF charged from the reference's FB2 buffer; NMOS-input folded-cascode OTA with a four-capacitor switched-capacitor CMFB | |
 | Comparator | comparator.spice | StrongARM, skewed buffers and a NAND latch | |
 | Bias | bias.spice | PMOS beta multiplier, K = 8, R_B of 27 shared units, start-up that turns off, 2 uA lines to each block, VCM from a 785 kohm divider | 11.2 uA |
-| Reference | reference.spice | one-stage OTA, PMOS pass device into R_REF, 64 taps in 0.5% steps read by a six-level tree mux, FB1 mirror of 0.85 into a diode of two units whose drains a level-shifted cascode holds at the folding-node level, a start-up kick on the mirror gate and on VFB1, and a five-transistor follower with 1 pF that copies VREF for the FB2 capacitors, so that the VREF pin drives only gates and 1 pF of its own | I_REF 4.87 uA at code 32 (stability bench), follower 0.9 uA |
+| Reference | reference.spice | one-stage OTA, PMOS pass device into R_REF, 64 taps in 0.5% steps read by a six-level tree mux, FB1 mirror of 0.85 into a diode of two units whose drains a level-shifted cascode holds at the folding-node level, a start-up kick on the mirror gate and on VFB1, and a five-transistor follower with 1 pF that copies VREF for the FB2 capacitors, so that the VREF pin drives only gates and 1 pF of its own | I_REF 4.85 uA at code 32 (stability bench), follower 0.9 uA |
 | Logic | logic.spice | kit standard cells: switch drivers with complements, interlocked so that the dump and the paths never overlap, a latch that holds the dump from DU until DA or DB rises, FB1 steering (D xor PH2 inside RZ), the flip-flop on BS | 0.24 to 0.43 ns between switch lines |
 
-Figures that name a bench are from the CI run of 88f6026. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
+Figures that name a bench are from the CI run of b721c71. The others (FB1 unit current, path resistance, bias current, follower current and switch-line gaps) are from the block testbench runs made while each block was designed, on the schematic, and are not rerun in CI.
 
 The transconductance came out at 68.3 uS (common_mode bench), not the plan's 81 uS, because the pair's wells are on VDD for headroom, which makes the degeneration act as about 1.2 R_DEG. The FB1 mirror was set to 0.85 of I_REF to match, so that V_DAC stays 50 mV. The macro draws 121.5 uA at tt (modulator bench) against the plan's budget of 141 uA, because the OTA took 12 uA of its 25 uA and the comparator 0.1 uA of its 2 uA. The loop model (`python3 -m model.loop`) set C_H to 30 pF rather than the plan's 25 pF, with C_I = 150 fF and C_R = 10 fF, for a stable input up to 0.99 V_DAC, 0.300 V of hold swing and 0.26 V of OTA swing at 0.8 V_DAC.
 
@@ -111,7 +111,7 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 ### Trim
 
-`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.50% per code (stability bench), but the gain moves by only about 0.41% per code at tt (trim bench in the CI run of 88f6026), which is why the step is measured rather than assumed.
+`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.50% per code (stability bench), but the gain moves by only about 0.45% per code at tt (trim bench in the CI run of b721c71), which is why the step is measured rather than assumed.
 
 ### Simulation time
 
@@ -121,7 +121,7 @@ The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in 
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
-The spec check of the CI run of 88f6026 took 75 minutes on 8 cores, well past the 30 minute aim, and the run was stopped by hand during the fault check that follows it, once the spec check's verdict was known. On this machine a modulator run of 32 cycles took about 20 minutes with every core busy, and an offset run about 190 s, where the first release's CI ran the 90 offset runs in 13 minutes (an offset run of the first release's tree took 131 s alone on this machine). The trim can start only after the 90 offset runs (about 39 minutes), and its two stages take about 20 minutes each. The modulator's time-out is 40 minutes and the trim's 80.
+The CI run of b721c71 took 62 minutes on 8 cores of this machine, well past the 30 minute aim: 56 minutes for the spec check and 6 for the fault check. The 90 offset runs come first and end about 31 minutes in, the trim starts once they are all dispatched, and its two stages take about 15 minutes each. A modulator run of 32 cycles takes 10 to 20 minutes depending on the load. The modulator's time-out is 40 minutes and the trim's 80.
 ## Files
 
 | Path | Content |

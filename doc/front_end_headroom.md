@@ -22,7 +22,7 @@ Every Vsg of sg13_lv_pmos spreads by about 0.19 V from ss_cold to ff_hot in weak
 
 Each device needs its vdss plus 30 mV. From VDD down the stack is the tail (and its cascode, if any), the pair source X = V(INP) + the level shift + Vsg of the pair, the pair, and the folding node, which must sit above both the bottom source and an FB1 unit with its steering switch (about 5 mV).
 
-The folding node therefore needs at least 0.24 V at ff_hot (the unit's 0.205 V, its switch and 30 mV) and 0.18 V at ss_cold, with today's bottom sources and units. Wider devices lower this only slowly, because vdss in weak inversion does not fall below about 4 UT (0.12 V at 85 C).
+The folding node therefore needs at least 0.24 V at ff_hot (the unit's 0.205 V, its switch and 30 mV) and 0.18 V at ss_cold, with today's bottom sources and units. Wider devices lower this only slowly, because vdss in weak inversion does not fall below about 4 UT (0.12 V at 85 C). The figures above are for the 2/2 units of this budget's first run. The FB1 units in the circuits are now 140/35 in four fingers, with vdss 0.156 V at ff_hot (design note on the FB1 DAC's low-frequency noise), so the bottom source's 0.203 V sets the floor, and it moves by less than 5 mV.
 
 ### INP at -20 mV, ff, 85 C, 1.14 V
 

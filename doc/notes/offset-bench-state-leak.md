@@ -6,4 +6,4 @@ The hold capacitors leak into the integrator's sampling capacitors in proportion
 
 The testbench now runs a second zero-input period after the +1 mV calibration, at a state about 8 mV away from the first. The two slopes give the leak per period and the slope at a state of zero, and the calibration slope is corrected the same way. A run whose two zero-input states lie within 1 mV of each other fails. With the correction the same variants read -2.2 to -2.6 uV at tt with no mismatch, the 2 um units included. The run is 20 us instead of 16 us.
 
-The leak correction stays in the testbench with the 2 um units, for which it reads -2.2 uV at tt with no mismatch.
+The leak correction stays in the testbench. With the 2 um units it read -2.2 uV at tt with no mismatch, and with the 140 um by 35 um units now in the circuits -2.3 uV.
