@@ -306,10 +306,10 @@ xmghs gph IREF_N VSS VSS sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd
 * With 9 uA from xmpm alone the 140 pF of unit gates took 3 us more. The replica must
 * keep the units' 35 um length, because at a shorter length its current at the same gate
 * voltage fell 2 to 20 times over the corners. Its channel charge lags the rising VFB1, so
-* the kick ends near the final current rather than at a quarter of it, and the units
-* overshoot by 2 to 5% before the diodes pull VFB1 back.
-xmvc vlow GP VDD VDD sg13_lv_pmos w=1u l=64u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 uA, a quarter of the replica's final current
-xmvr vlow VFB1 VSS VSS sg13_lv_nmos w=14u l=35u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; a tenth of a unit, 0.41 uA
+* the kick ends near the final current rather than at a third of it, and the units
+* overshoot by up to about 2% before the diodes pull VFB1 back.
+xmvc vlow GP VDD VDD sg13_lv_pmos w=1u l=64u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 uA, a third of the replica's final current
+xmvr vlow VFB1 VSS VSS sg13_lv_nmos w=14u l=35u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; a tenth of a unit's width, 0.28 uA at tt
 xinvv vlowb vlow VDD VSS sg13g2_inv_1
 xmvk vk GP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 6 uA, short for a small GP load
 xmvs VFB1 vlowb vk VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch

@@ -101,7 +101,7 @@ In this drive the transconductor is not linear enough. Its Gm rises with the com
 
 The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. The units and their two-unit diode are 140 um by 35 um, and the reference's pass device, mirror and amplifier are long devices, so the DAC adds about 18 nV/rtHz (design note on the FB1 DAC's low-frequency noise). The 2 um units they replaced gave 135 to 162 nV/rtHz.
 
-The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate, which slowed the reference's start-up to 9 to 12 us. A start-up kick pulls the mirror gate down until I_REF reaches about half its value, and charges VFB1 until the units reach about a quarter of theirs. Each part is switched by a current comparator that sits at a rail once the reference has settled, so the kick draws no current and adds no noise in operation. The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
+The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate, which slowed the reference's start-up to 9 to 12 us. A start-up kick pulls the mirror gate down while I_REF is below about half its value, and once on until it reaches about 70%. A second part charges VFB1 while a replica of the units carries less than a third of its final current, and because the replica's long channel lags the rising gate, it ends near the final current. Each part is switched by a current comparator that sits at a rail once the reference has settled, so in operation the kick draws only its comparators' bias of about 0.4 uA, and the DAC noise reads the same with it (18.1 nV/rtHz at tt). The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
 
 ### Timing
 

@@ -13,7 +13,7 @@ A first fix gave the modulator testbench and the trim 16 cycles of settling, 40 
 The reference now has a start-up kick (subcircuit reference_kick) with two parts, each switched by a current comparator that sits at a rail once the reference has settled:
 
 - an 8 uA sink on GP, which turns on while a 1/8 copy of I_REF is below 0.29 uA from the IREF_N line (about half of I_REF) and, with 0.16 uA of hysteresis, turns off near 70% of it;
-- a 6 uA source from a short copy of the mirror into VFB1, on while a replica of the units (a tenth of one, at their 35 um length) carries less than a long copy of the mirror.
+- a 6 uA source from a short copy of the mirror into VFB1, on while a replica of the units (a tenth of one's width, at their 35 um length) carries less than a long copy of the mirror, about a third of its final current.
 
 Three details came from the runs. A version whose comparator sat near the final current oscillated, and one that ended the VFB1 kick at 70% with 13 uA left the units 53% high, because only xmns discharges an overshoot of VFB1. A review of the first kick showed the GP kick chattering during a 1 ms supply ramp (46 to 253 times between 0.3 and 0.8 V) and both kicks ending late: a 32 um copy's channel charge lagged the falling GP. The GP copy is now 12 um long and has hysteresis. The VFB1 replica keeps the units' length, because a shorter replica carried 2 to 20 times less current than its W/L says over the corners, so its lag stays and the kick ends near the final current. The units then overshoot by under 3%.
 
