@@ -99,9 +99,9 @@ The shunt's low end is the fixed pin (INN) and its high end (INP) carries the si
 
 In this drive the transconductor is not linear enough. Its Gm rises with the common mode, mostly through the body effect of a pair whose wells sit on VDD, and at ff_hot a pin at -20 mV pushes the pair out of saturation. HD2 and HD3, the device margin with INP at -20 mV and the Gm shift over the common-mode range miss their rows, and signoff/pending gives each figure. The stack budget in the Front-end headroom document (doc/) shows that at 1.14 V a pair whose wells sit on their sources needs a level shift at ff_hot that leaves no room for its tails at ss_cold, and the design note on the linear front end records four redesigns that were simulated and not adopted.
 
-The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. The units and their two-unit diode are 140 um by 35 um, and the reference's pass device, mirror and amplifier are long devices, so the DAC adds about 18 nV/rtHz (design note on the FB1 DAC's low-frequency noise). The 2 um units they replaced gave 135 to 162 nV/rtHz.
+The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. The units and their two-unit diode are 140 um by 35 um, and the reference's pass device, mirror and amplifier are long devices, so the DAC adds about 18 nV/rtHz (noise bench, CI run of b721c71). The 2 um units they replaced gave 135 to 162 nV/rtHz (CI run of 88f6026). The design note on the FB1 DAC's low-frequency noise gives each device's share.
 
-The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate, which slowed the reference's start-up to 9 to 12 us. A start-up kick pulls the mirror gate down while I_REF is below about half its value, and once on until it reaches about 70%. A second part charges VFB1 while a replica of the units carries less than a third of its final current, and because the replica's long channel lags the rising gate, it ends near the final current. Each part is switched by a current comparator that sits at a rail once the reference has settled, so in operation the kick draws only its comparators' bias of about 0.4 uA, and the DAC noise reads the same with it (18.1 nV/rtHz at tt). The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
+The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate (estimates from the gate areas), which slowed the reference's start-up to 9 to 12 us (startup testbench runs on the schematic made while designing, before the kick). A start-up kick pulls the mirror gate down while I_REF is below about half its value, and once on until it reaches about 70%. A second part charges VFB1 while a replica of the units carries less than a third of its final current, and because the replica's long channel lags the rising gate, it ends near the final current. Each part is switched by a current comparator that sits at a rail once the reference has settled, so in operation the kick draws only its comparators' bias of about 0.4 uA (estimated from single-device runs of the comparators' devices), and the DAC noise reads the same with it (18.1 nV/rtHz at tt, noise bench runs before and after the kick and the CI run of b721c71). The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
 
 ### Timing
 

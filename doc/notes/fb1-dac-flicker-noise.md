@@ -63,4 +63,4 @@ The common_mode testbench reads the unit margin with the present transconductor,
 
 The larger gate area on the mirror gate lowered the reference loop's unity-gain frequency from about 0.9 MHz to about 0.2 MHz, and the margin went from 72 to 75 degrees to 64 to 69 degrees, with the larger amplifier devices adding poles of their own. The mirror gates now set most of the dominant pole, so the compensation capacitor adds only about 9 degrees (55.8 degrees without it at ss_cold).
 
-The offset testbench first read about +20 uV more with these units at tt, and 34 to 56 uV at ss_cold. That was the hold capacitors' leak read at the state that start-up left behind, not the units (see the note on the offset testbench's state leak). With the leak removed the testbench reads -2.3 uV at tt with no mismatch, against -2.2 uV with the 2 um units, and its stand-in diode is now two units, as in the reference. The modulator at tt reads a gain error of +1.40% at +20 mV and +2.07% at -20 mV (was -1.22% and -1.46%), and draws 126.4 uA.
+The offset testbench first read about +20 uV more with these units at tt, and 34 to 56 uV at ss_cold. That was the hold capacitors' leak read at the state that start-up left behind, not the units (see the note on the offset testbench's state leak). With the leak removed the testbench reads -2.3 uV at tt with no mismatch, against -2.2 uV with the 2 um units, and its stand-in diode is now two units, as in the reference. In the first runs of this design, with 16 cycles of settling on the modulator testbench of that time, the modulator at tt read a gain error of +1.40% at +20 mV and +2.07% at -20 mV (was -1.22% and -1.46%) and drew 126.4 uA. With the start-up kick, 8 cycles and a low end of 10 mV, the CI run of b721c71 read -0.56% and -0.76% and 127.0 uA.
