@@ -20,13 +20,13 @@ test: deps
 loop:
 	$(PYTHON) -m model.loop
 
-# run the whole modulator at the typical corner
+# run the whole modulator at the typical corner, at +20 mV and -20 mV
 modulator:
-	signoff sim $(CONFIG) modulator --corner tt
+	signoff sim $(CONFIG) modulator_typical --corner tt --at vshunt=-0.02,0.02 --out build/modulator
 
 # run the whole modulator at -40 mV with the shunt's low end at 20 mV
 modulator-full-scale:
-	signoff sim $(CONFIG) modulator --corner tt --at vshunt=-0.04 --at vground=0.02 --out build/review/full-scale
+	signoff sim $(CONFIG) modulator_typical --corner tt --at vshunt=-0.04 --at vground=0.02 --out build/review/full-scale
 
 # run the trim procedure at the typical corner
 trim:
@@ -58,8 +58,8 @@ review-injection:
 
 # run the design-review case: peak hold and OTA swings at full scale
 review-swing:
-	signoff sim $(CONFIG) modulator --corner tt --at vshunt=-0.04,0.04 --out build/review/swing
+	signoff sim $(CONFIG) modulator_typical --corner tt --at vshunt=-0.04,0.04 --out build/review/swing
 
 # run the design-review case: the modulator from a 1 Mohm reference source
 review-vref:
-	signoff sim $(CONFIG) modulator --corner tt --at rvref=1e6 --out build/review/vref
+	signoff sim $(CONFIG) modulator_typical --corner tt --at rvref=1e6 --out build/review/vref

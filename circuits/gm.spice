@@ -122,7 +122,7 @@ xmfb FB VFB1 VSS VSS sg13_lv_nmos w=140u l=35u ng=4 $ as xmfa
 .subckt gm_cmfb VDD VSS OUTP OUTN cmc vpr P1 P1N P2 P2N IGM_P VCM
 
 * common-mode sense
-xccp OUTP cmc cap_cmim w=5.6u l=5.6u $ 50 fF, small against the 25 pF hold capacitors
+xccp OUTP cmc cap_cmim w=5.6u l=5.6u $ 50 fF, small against the 30 pF hold capacitors
 xccn OUTN cmc cap_cmim w=5.6u l=5.6u $ as xccp
 
 * switched capacitors, set 1 on the output in P1
