@@ -9,6 +9,8 @@ import numpy as np
 from .measure import (MeasureError, balance_mean, gain_error_pct, read_values, read_waveform, sample_bits,
                       sinc3_mean)
 
+STEADY = 0.2e-6
+
 
 def window_bits(folder, vdd):
     """BS sampled once a cycle over the bench's window, and the input voltage."""
@@ -16,7 +18,16 @@ def window_bits(folder, vdd):
     count = int(round(values["window_bits"]))
     start = values["window_start_us"]
     time, volts = read_waveform(folder / "bits.txt")
-    bits = sample_bits(time, volts, (start + np.arange(count)) * 1e-6, vdd)
+    instants = (start + np.arange(count)) * 1e-6
+    bits = sample_bits(time, volts, instants, vdd)
+
+    # check that BS holds still around each sample
+    # BS changes just after the rise of PH2, half a cycle from the boundaries where it is
+    # read, so a bit that differs 0.2 us either side means the samples are off the boundaries.
+    for shift in (-STEADY, STEADY):
+        if np.any(sample_bits(time, volts, instants + shift, vdd) != bits):
+            raise MeasureError(f"BS changes within {STEADY * 1e6:g} us of a cycle boundary in {folder}, "
+                               "so the bits are not sampled where they are steady")
     return bits, start, values["input_v"]
 
 

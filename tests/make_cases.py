@@ -24,12 +24,13 @@ def main():
     (CASES / "trim_log.txt").write_text("\n".join(log) + "\n")
     log[2] = "residual_pct = 0.12x50"
     (CASES / "trim_log_garbled.txt").write_text("\n".join(log) + "\n")
-    # write a modulator run folder: a log and 12 bits at 1 MHz from 3 us on, high in 3 cycles of 4
+    # write a modulator run folder: a log and 12 bits at 1 MHz from 3 us on, high in 3 cycles of 4,
+    # with BS changing 0.505 us into each cycle as it does after the rise of PH2
     run = CASES / "modulator_run"
     run.mkdir(exist_ok=True)
     (run / "run.log").write_text("window_start_us = 3\nwindow_bits = 12\ninput_v = 0.025\n")
     time = np.arange(0, 15.5e-6, 0.1e-6)
-    volts = np.where(np.floor(time / 1e-6 + 1e-9) % 4 == 0, 0.0, 1.2)
+    volts = np.where((np.floor(time / 1e-6 - 0.505 + 1e-9) + 1) % 4 == 0, 0.0, 1.2)
     (run / "bits.txt").write_text("\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(time, volts)) + "\n")
     # write its states: a 0.25 V sine on hold A after 1.9 us, 0.9 V before, which is zero at every cycle
     # boundary; on hold B a staircase that steps by 0.025 - 0.05*d half a cycle before the boundary where

@@ -142,3 +142,15 @@ def test_balance_mean_refuses_bad_windows():
         measure.balance_mean(np.linspace(0, 1, 21), np.ones(20))
     with pytest.raises(measure.MeasureError, match="not all"):
         measure.balance_mean(states, bits * 0.5)
+
+
+def test_balance_mean_refuses_scattered_steps():
+    # steps that scatter by a third of the feedback step still fit with k > 0
+    states, bits = _balanced_record(0.4, 0.06)
+    jitter = 0.02 * np.where(np.arange(len(states)) % 2 == 0, 1.0, -1.0)
+    with pytest.raises(measure.MeasureError, match="scatter"):
+        measure.balance_mean(states + jitter, bits)
+    # states read half a cycle late mix the steps of two cycles
+    late = np.append((states[:-1] + states[1:]) / 2, states[-1])
+    with pytest.raises(measure.MeasureError, match="scatter"):
+        measure.balance_mean(late, bits)

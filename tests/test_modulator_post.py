@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from essora import modulator_post
-from essora.measure import MeasureError, gain_error_pct
+from essora.measure import MeasureError, gain_error_pct, read_values, sinc3_mean
 
 CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = ["mean", "gain_error_pct", "sinc3_word_error_pct", "hold_swing_v", "ota_swing_v"]
 
 
 def test_known_run_reads_back(tmp_path):
@@ -68,3 +69,82 @@ def test_states_with_a_column_missing_fail(tmp_path):
     (tmp_path / "states.txt").write_text("0 0.1 0 0.2\n1e-6 0.1 1e-6 0.2\n")
     with pytest.raises(MeasureError, match="columns"):
         modulator_post.peak_swings(tmp_path)
+
+
+def _write_loop_run(folder, mean=0.4, step=0.06, start=9, cycles=24, v_in=0.02):
+    """A modulator run folder from a first-order loop with the bench's timing.
+
+    Each cycle moves hold A during the first half and hold B during the second, by unequal shares
+    of a - k*d, so that neither capacitor alone gives the mean. BS takes the decision fed back in a
+    cycle 0.505 us into it, as at the rise of PH2. The OTA output carries a known peak.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    a, total = mean * step, start + cycles + 1
+    hold_a, hold_b, decisions, level = [0.05], [-0.02], [], 0.03
+    for _ in range(total):
+        decision = 1.0 if level > 0 else -1.0
+        decisions.append(decision)
+        hold_a.append(hold_a[-1] + 0.7 * a - 0.5 * step * decision)
+        hold_b.append(hold_b[-1] + 0.3 * a - 0.5 * step * decision)
+        level += a - step * decision
+    time = np.round(np.arange(0, total + 0.001, 0.01) * 1e-6, 12)
+    cycle = np.minimum(np.floor(time / 1e-6 + 1e-9).astype(int), total - 1)
+    phase = time / 1e-6 - cycle
+    share_a = np.clip((phase - 0.01) / 0.48, 0, 1)
+    share_b = np.clip((phase - 0.51) / 0.48, 0, 1)
+    hold_a, hold_b = np.array(hold_a), np.array(hold_b)
+    column_a = hold_a[cycle] + share_a * (hold_a[cycle + 1] - hold_a[cycle])
+    column_b = hold_b[cycle] + share_b * (hold_b[cycle + 1] - hold_b[cycle])
+    ota = np.where(np.abs(time - (start + 5.25e0) * 1e-6) < 1e-9, -0.31, 0.1 * np.sin(2e6 * np.pi * time))
+    states = np.column_stack([time, column_a, time, column_b, time, ota])
+    (folder / "states.txt").write_text("\n".join(" ".join(f"{x:.9e}" for x in row) for row in states) + "\n")
+
+    # BS shows the decision of cycle n from 0.505 us into it until 0.505 us into the next
+    shown = np.floor(time / 1e-6 - 0.505 + 1e-9).astype(int)
+    bs = np.where(shown < 0, 0.0, np.where(np.array(decisions)[np.clip(shown, 0, total - 1)] > 0, 1.2, 0.0))
+    (folder / "bits.txt").write_text("\n".join(f"{t:.9e} {v:.6e}" for t, v in zip(time, bs)) + "\n")
+    (folder / "run.log").write_text(f"window_start_us = {start}\nwindow_bits = {cycles}\ninput_v = {v_in}\n")
+    window = np.array(decisions[start - 1:start - 1 + cycles])
+    settled = time >= (start - 1) * 1e-6
+    hold_peak = max(np.abs(column_a[settled]).max(), np.abs(column_b[settled]).max())
+    return window, hold_peak
+
+
+def test_balanced_mean_of_a_loop_with_the_bench_timing(tmp_path):
+    window, _ = _write_loop_run(tmp_path)
+    bits, start, _ = modulator_post.window_bits(tmp_path, 1.2)
+    print("bits read:", bits)
+    assert start == 9 and np.array_equal(bits, window)
+    mean, v_in = modulator_post.balanced_mean(tmp_path, 1.2)
+    assert mean == pytest.approx(0.4, abs=1e-6)
+    assert v_in == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("mean", [0.4, -0.65, 0.13])
+def test_balanced_mean_needs_both_hold_capacitors(tmp_path, mean):
+    # hold A alone would give 0.7 a / 0.5 k and hold B alone 0.3 a / 0.5 k
+    _write_loop_run(tmp_path, mean=mean)
+    assert modulator_post.balanced_mean(tmp_path, 1.2)[0] == pytest.approx(mean, abs=1e-6)
+
+
+def test_bits_read_off_the_cycle_boundaries_fail(tmp_path):
+    # a window that starts half a cycle late reads BS 5 ns before it changes
+    _write_loop_run(tmp_path)
+    (tmp_path / "run.log").write_text("window_start_us = 9.5\nwindow_bits = 24\ninput_v = 0.02\n")
+    with pytest.raises(MeasureError, match="steady"):
+        modulator_post.window_bits(tmp_path, 1.2)
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    window, hold_peak = _write_loop_run(tmp_path, mean=0.4, v_in=0.0201)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert modulator_post.main() == 0
+    printed = read_values(capsys.readouterr().out, FIGURES)
+    print("figures:", printed)
+    word = sinc3_mean(window, (len(window) + 2) // 3)
+    assert printed["mean"] == pytest.approx(0.4, abs=2e-6)
+    assert printed["gain_error_pct"] == pytest.approx((0.4 / (0.0201 / 0.05) - 1) * 100, abs=1e-3)
+    assert printed["sinc3_word_error_pct"] == pytest.approx((word / (0.0201 / 0.05) - 1) * 100, abs=1e-3)
+    assert printed["hold_swing_v"] == pytest.approx(hold_peak, abs=1e-4)
+    assert printed["ota_swing_v"] == pytest.approx(0.31, abs=1e-4)

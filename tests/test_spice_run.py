@@ -8,6 +8,7 @@ from essora import spice_run
 from essora.measure import MeasureError
 
 HEADER = "* tt\n.temp 27\n.param vdd=1.2\n"
+READ_BACK = "run_temp_c = 85\nrun_vshunt_v = 0.02\nrun_code = 34\n"
 
 
 def fake_ngspice(code, log, decks):
@@ -31,9 +32,41 @@ def test_deck_ends_with_the_chosen_parameters(tmp_path):
 
 def test_a_finished_run_passes(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(spice_run.subprocess, "run", fake_ngspice(0, "ones = 0.7\n", decks))
-    spice_run.simulate(tmp_path, HEADER, "cells.spice", {"vshunt": 0.02})
-    assert len(decks) == 1 and (tmp_path / "run.log").read_text() == "ones = 0.7\n"
+    log = "ones = 0.7\n" + READ_BACK
+    monkeypatch.setattr(spice_run.subprocess, "run", fake_ngspice(0, log, decks))
+    found = spice_run.simulate(tmp_path, HEADER, "cells.spice", {"vshunt": 0.02, "code": 34}, temp=85)
+    assert len(decks) == 1 and (tmp_path / "run.log").read_text() == log
+    assert found == {"run_temp_c": 85, "run_vshunt_v": 0.02, "run_code": 34}
+    assert "v=temper" in decks[0] and ".meas tran run_code " in decks[0]
+
+
+def test_a_header_without_its_temperature_line_fails(tmp_path):
+    # a header that sets the temperature by an option leaves nothing for .temp to replace
+    for header in ("* tt\n.options temp=27\n", "* tt\n.temp 27\n.temp 27\n"):
+        with pytest.raises(MeasureError, match=".temp lines"):
+            spice_run.write_deck(tmp_path, header, "cells.spice", {"vshunt": 0.02}, temp=-40)
+
+
+@pytest.mark.parametrize("line, wrong", [
+    ("run_temp_c = 27", "temperature 27 C, not 85 C"),
+    ("run_vshunt_v = 0.0199", "shunt voltage 0.0199 V"),
+    ("run_vshunt_v = -0.02", "shunt voltage -0.02 V"),
+    ("run_code = 32", "trim code 32, not 34"),
+])
+def test_a_run_at_other_settings_fails(tmp_path, monkeypatch, line, wrong):
+    name = line.split()[0]
+    log = "\n".join(line if row.startswith(name) else row for row in READ_BACK.splitlines()) + "\n"
+    print("log read back:", log.replace("\n", "; "))
+    monkeypatch.setattr(spice_run.subprocess, "run", fake_ngspice(0, log, []))
+    with pytest.raises(MeasureError, match=wrong):
+        spice_run.simulate(tmp_path, HEADER, "cells.spice", {"vshunt": 0.02, "code": 34}, temp=85)
+
+
+def test_a_run_that_logs_no_read_back_fails(tmp_path, monkeypatch):
+    log = "\n".join(READ_BACK.splitlines()[:2]) + "\n"
+    monkeypatch.setattr(spice_run.subprocess, "run", fake_ngspice(0, log, []))
+    with pytest.raises(MeasureError, match="run_code"):
+        spice_run.simulate(tmp_path, HEADER, "cells.spice", {"vshunt": 0.02, "code": 34}, temp=85)
 
 
 @pytest.mark.parametrize("code, log", [
