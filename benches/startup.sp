@@ -46,10 +46,19 @@ xloadswhp vfb2 0 crh vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 xloadswln vfb2 vdd crl 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xloadswlp vfb2 0 crl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* force a time point every 20 ns after the ramp
+* A slow ramp is taken in steps of up to a thousandth of its length, since the supply
+* moves slowly, and this source, which drives nothing, holds the step at 20 ns through
+* the settling that is measured.
+vstep step 0 pwl(0 0 10n 1m 20n 0) td={ramp} r=0
+rstep step 0 1k
+
 .csparam rampend={ramp}
-.tran 2n {ramp+tafter} 0 20n
+.tran 2n {ramp+tafter} 0 {max(20n, ramp/1000)}
 .save @n.xref.xcore.xmpp.nsg13_lv_pmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids]
 .save @n.xbias.xms.nsg13_lv_nmos[ids] @n.xbias.xmpl.nsg13_lv_pmos[ids] i(vfold) v(vfb2)
+.save @n.xloadgp.nsg13_lv_pmos[ids] @n.xloadop.nsg13_lv_pmos[ids] @n.xloadgn.nsg13_lv_nmos[ids]
+.save @n.xloadon.nsg13_lv_nmos[ids] @n.xref.xamp.xmtd.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -89,11 +98,36 @@ let icore_ua = 1e6*icore_end
 let iunit_ua = -0.5e6*i(vfold)[last]
 let startup_ua = 1e6*abs(@n.xbias.xms.nsg13_lv_nmos[ids][last])
 let startup_sense_ua = 1e6*abs(@n.xbias.xmpl.nsg13_lv_pmos[ids][last])
+
+* compare the five 2 uA lines with twice the core current
+* Each line is two fingers of the core's mirror unit, so a line that strays from twice
+* the core current shows a mirror or cascode out of saturation.
+let lines = vector(5)
+let lines[0] = abs(@n.xloadgp.nsg13_lv_pmos[ids][last])
+let lines[1] = abs(@n.xloadop.nsg13_lv_pmos[ids][last])
+let lines[2] = abs(@n.xloadgn.nsg13_lv_nmos[ids][last])
+let lines[3] = abs(@n.xloadon.nsg13_lv_nmos[ids][last])
+let lines[4] = abs(@n.xref.xamp.xmtd.nsg13_lv_nmos[ids][last])
+let line_errors = 100*(lines/(2*abs(icore_end)) - 1)
+let line_error_pct = line_errors[0]
+let k = 1
+while k < 5
+  if abs(line_errors[k]) > abs(line_error_pct)
+    let line_error_pct = line_errors[k]
+  end
+  let k = k + 1
+end
+let unit_ratio = iunit_ua/iref_ua
+
 echo "settle_us = $&settle_us"
 echo "iref_ua = $&iref_ua"
 echo "icore_ua = $&icore_ua"
 echo "iunit_ua = $&iunit_ua"
+echo "unit_ratio = $&unit_ratio"
+echo "line_error_pct = $&line_error_pct"
 echo "startup_ua = $&startup_ua"
+let startup_kick_na = 1e3*startup_ua
+echo "startup_kick_na = $&startup_kick_na"
 echo "startup_sense_ua = $&startup_sense_ua"
 echo "fb2_settle_us = $&fb2_settle_us"
 echo "fb2_v = $&fb2_end"
