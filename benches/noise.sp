@@ -122,8 +122,7 @@ rdac_sense dac_sense 0 1meg
 
 .control
 set num_threads=1
-set density_max = 0
-set corner_max = 0
+set states_read = 0
 
 * run each chopper state at each end of the common-mode range
 * Read the output on the hold capacitor, where the noise of the path switch in
@@ -135,6 +134,8 @@ foreach state 1 2
   reset
 
   * read the white level at the clock frequency
+  set white = -1
+  set corner = -1
   if $state = 1
     noise v(hap,han) vsig lin 1 1e6 1e6
   else
@@ -142,48 +143,65 @@ foreach state 1 2
   end
   setplot noise1
   let white = mean(inoise_spectrum)
-  set white = $&white
+  if white > 0
+    set white = "$&white"
+  end
   destroy all
 
   * find where the density falls to 3 dB above it
-  if $state = 1
-    noise v(hap,han) vsig dec 20 100 1e6
-  else
-    noise v(hbn,hbp) vsig dec 20 100 1e6
-  end
-  setplot noise1
-  let spectrum = inoise_spectrum
-  let f = frequency
-  let count = length(f)
-  let k = count - 1
-  let corner = 0
-  while k > 0
-    if spectrum[k-1] > 1.4142*$white
-      let corner = f[k-1] + (f[k] - f[k-1])*(spectrum[k-1] - 1.4142*$white)/(spectrum[k-1] - spectrum[k])
-      break
+  * Every state must give both figures. One that fails keeps -1, is not counted, and
+  * the worst figures are then not printed.
+  if $white > 0
+    if $state = 1
+      noise v(hap,han) vsig dec 20 100 1e6
+    else
+      noise v(hbn,hbp) vsig dec 20 100 1e6
     end
-    let k = k - 1
+    setplot noise1
+    let spectrum = inoise_spectrum
+    let f = frequency
+    let k = length(f) - 1
+    while k > 0
+      if spectrum[k-1] > 1.4142*$white
+        let corner = f[k-1] + (f[k] - f[k-1])*(spectrum[k-1] - 1.4142*$white)/(spectrum[k-1] - spectrum[k])
+        set corner = "$&corner"
+        break
+      end
+      let k = k - 1
+    end
+    destroy all
   end
-  echo "common mode $level V, state $state: $white V/rtHz at 1 MHz, corner $&corner Hz"
-  if $white = 0
-    echo "noise: no density read at common mode $level V, state $state"
-    quit 1
+  echo "common mode $level V, state $state: $white V/rtHz at 1 MHz, corner $corner Hz"
+
+  * keep the worst state, starting from the first one read
+  if $white > 0
+    if $corner > 0
+      if $states_read = 0
+        set density_max = $white
+        set corner_max = $corner
+      end
+      if $white > $density_max
+        set density_max = $white
+      end
+      if $corner > $corner_max
+        set corner_max = $corner
+      end
+      let count = $states_read + 1
+      set states_read = "$&count"
+    end
   end
-  if $white > $density_max
-    set density_max = $white
-  end
-  if corner > $corner_max
-    set corner_max = $&corner
-  end
-  destroy all
 end
 end
 
 * report the worst state and common mode
-let vn_nv = 1e9*$density_max
-let corner_hz = $corner_max
-echo "vn_nv = $&vn_nv"
-echo "corner_hz = $&corner_hz"
+if $states_read = 4
+  let vn_nv = 1e9*$density_max
+  let corner_hz = $corner_max
+  echo "vn_nv = $&vn_nv"
+  echo "corner_hz = $&corner_hz"
+else
+  echo "noise: $states_read of 4 states were read, so no input noise is printed"
+end
 
 * read the FB1 current and its noise at 1 kHz
 op

@@ -54,8 +54,7 @@ rint_hap int_hold_source int_hap 1k
 rint_han int_hold_source int_han 1k
 rint_hbp int_hold_source int_hbp 1k
 rint_hbn int_hold_source int_hbn 1k
-xintcha int_hap int_han cap_cmim w=129u l=129u
-xintchb int_hbp int_hbn cap_cmim w=129u l=129u
+xinthold int_hap int_han int_hbp int_hbn 0 hold
 
 * integrator, OTA in its two blocks, comparator
 xintintegrator int_vdd 0 int_hap int_han int_hbp int_hbn int_vref int_vcm int_fd int_fdn
@@ -236,9 +235,8 @@ xbufcrl buf_vcm buf_crl cap_cmim w=2.53u l=2.53u
 .control
 set num_threads=1
 
-set int_pm_diff = 1000
-set int_pm_cm = 1000
-set int_found = 0
+set int_found_diff = 0
+set int_found_cm = 0
 
 * check both halves
 * PH1 integrates path A and leaves the outputs with the sense capacitors alone;
@@ -266,7 +264,7 @@ foreach int_half 1 2
     else
       alter @vint_probe_cm[acmag] = 1
     end
-    ac dec 20 1k 10g
+    ac dec 10 10k 1g
     if $int_loop = 1
       let int_tv = -(v(int_op_drive) - v(int_on_drive)) / (v(int_op) - v(int_on))
       alter @vint_probe_p[acmag] = 0
@@ -281,7 +279,7 @@ foreach int_half 1 2
     set int_plot_v = $curplot
 
     * inject a current
-    ac dec 20 1k 10g
+    ac dec 10 10k 1g
     if $int_loop = 1
       let int_drive = -(vint_probe_p#branch - vint_probe_n#branch)
       let int_ti = -int_drive / (int_drive + 2)
@@ -314,40 +312,52 @@ foreach int_half 1 2
     end
     echo "int: half $int_half, loop $int_loop crosses 0 dB at $&int_fc Hz with $&int_pm deg"
 
-    * keep the worse half
+    * keep the worse half, starting from the first one found
     * Shell variables carry the results, because every analysis opens a new plot.
     if int_fc > 0
-      let int_count = $int_found + 1
-      set int_found = "$&int_count"
       if $int_loop = 1
+        if $int_found_diff = 0
+          set int_pm_diff = "$&int_pm"
+        end
         if int_pm < $int_pm_diff
           set int_pm_diff = "$&int_pm"
         end
+        let int_count = $int_found_diff + 1
+        set int_found_diff = "$&int_count"
       else
+        if $int_found_cm = 0
+          set int_pm_cm = "$&int_pm"
+        end
         if int_pm < $int_pm_cm
           set int_pm_cm = "$&int_pm"
         end
+        let int_count = $int_found_cm + 1
+        set int_found_cm = "$&int_count"
       end
     end
   end
 end
 
-* print the margins
-if $int_found = 4
+* print each margin once both halves are found
+if $int_found_diff = 2
   echo "integrator_pm_deg = $int_pm_diff"
+else
+  echo "int: the differential loop crossed 0 dB in $int_found_diff of 2 halves, so no margin is printed"
+end
+if $int_found_cm = 2
   echo "integrator_cmfb_pm_deg = $int_pm_cm"
 else
-  echo "int: a loop gain never crossed 0 dB, so no margin is printed"
+  echo "int: the common-mode loop crossed 0 dB in $int_found_cm of 2 halves, so no margin is printed"
 end
 
 * voltage run, then current run
-ac dec 20 1k 1g
+ac dec 10 10k 100meg
 let front_tv = -v(front_sense)/v(front_gate)
 set front_plot = $curplot
 alterparam front_vi = 0
 alterparam front_ii = 1
 reset
-ac dec 20 1k 1g
+ac dec 10 10k 100meg
 let front_iv = i(vfront_inject)
 let front_ti = -(front_iv + 1)/front_iv
 let front_tv2 = {$front_plot}.front_tv
@@ -356,14 +366,20 @@ let front_mag = abs(front_t)
 let front_phase = 180*cph(front_t)/pi
 
 * read the phase where the loop gain falls through one
+* A failed measure keeps the value set here, so a loop that never crosses prints nothing.
+let front_fc = -1
 meas ac front_fc when front_mag = 1 fall=1
 meas ac front_ph find front_phase when front_mag = 1 fall=1
 let front_gain_db = 20*log10(front_mag[0])
-let front_cmfb_pm_deg = 180 + front_ph
-echo "front loop gain $&front_gain_db dB at 1 kHz, crossover $&front_fc Hz"
-echo "front_cmfb_pm_deg = $&front_cmfb_pm_deg"
+echo "front loop gain $&front_gain_db dB at 10 kHz, crossover $&front_fc Hz"
+if front_fc > 0
+  let front_cmfb_pm_deg = 180 + front_ph
+  echo "front_cmfb_pm_deg = $&front_cmfb_pm_deg"
+else
+  echo "front: the loop gain never fell through 0 dB, so no margin is printed"
+end
 
-set ref_pm_worst = 180
+set ref_found = 0
 
 * step the trim code through 0, 32 and 63
 foreach ref_code 0 32 63
@@ -387,43 +403,65 @@ foreach ref_code 0 32 63
   let ref_iref = 1e6*@n.xref.xcore.xmpp.nsg13_lv_pmos[ids]
   echo "iref_code{$ref_code}_ua = $&ref_iref"
 
+  * read the tail margins of the reference amplifier and the FB2 follower
+  if $ref_code = 32
+    let ref_tail_mv = 1e3*(@n.xref.xamp.xmt.nsg13_lv_nmos[vds] - @n.xref.xamp.xmt.nsg13_lv_nmos[vdss])
+    let buf_tail_mv = 1e3*(@n.xref.xbuffer.xmbt.nsg13_lv_nmos[vds] - @n.xref.xbuffer.xmbt.nsg13_lv_nmos[vdss])
+    echo "reference_tail_margin_mv = $&ref_tail_mv"
+    echo "fb2_follower_tail_margin_mv = $&buf_tail_mv"
+  end
+
   * inject a voltage, then a current
   alter vref_inject ac=1
   alter iref_inject ac=0
-  ac dec 20 100 100meg
+  ac dec 10 1k 10meg
   let ref_tv = -v(ref_tap)/v(ref_fb)
   set ref_vplot = $curplot
   alter vref_inject ac=0
   alter iref_inject ac=1
-  ac dec 20 100 100meg
+  ac dec 10 1k 10meg
   let ref_ti = i(vref_inject)/(1 - i(vref_inject))
   let ref_tv = {$ref_vplot}.ref_tv
   let ref_loop = (ref_tv*ref_ti - 1)/(ref_tv + ref_ti + 2)
   let ref_loop_db = db(ref_loop)
   let ref_loop_deg = 180*cph(ref_loop)/pi
 
-  * phase margin at the unity-gain crossing
+  * phase margin at the unity-gain crossing, the worst code from the first one found
+  let ref_ugf_hz = -1
   meas ac ref_ugf_hz when ref_loop_db=0
   meas ac ref_phase_deg find ref_loop_deg when ref_loop_db=0
-  let ref_pm = 180 + ref_phase_deg
-  echo "reference_pm_code{$ref_code}_deg = $&ref_pm"
-  if ref_pm lt $ref_pm_worst
-    set ref_pm_worst = "$&ref_pm"
+  if ref_ugf_hz > 0
+    let ref_pm = 180 + ref_phase_deg
+    echo "reference_pm_code{$ref_code}_deg = $&ref_pm"
+    if $ref_found = 0
+      set ref_pm_worst = "$&ref_pm"
+    end
+    if ref_pm lt $ref_pm_worst
+      set ref_pm_worst = "$&ref_pm"
+    end
+    let ref_count = $ref_found + 1
+    set ref_found = "$&ref_count"
+  else
+    echo "ref: at code $ref_code the loop gain never crossed 0 dB"
   end
 end
 
-echo "reference_pm_deg = $ref_pm_worst"
+if $ref_found = 3
+  echo "reference_pm_deg = $ref_pm_worst"
+else
+  echo "ref: the loop crossed 0 dB at $ref_found of 3 codes, so no margin is printed"
+end
 
 * inject a voltage into the buffer loop, then a current
 alter iref_inject ac=0
 alter vbuf_inject ac=1
 alter ibuf_inject ac=0
-ac dec 20 100 1g
+ac dec 10 1k 100meg
 let buf_tv = -v(buf_out)/v(buf_fb)
 set buf_vplot = $curplot
 alter vbuf_inject ac=0
 alter ibuf_inject ac=1
-ac dec 20 100 1g
+ac dec 10 1k 100meg
 let buf_ti = i(vbuf_inject)/(1 - i(vbuf_inject))
 let buf_tv = {$buf_vplot}.buf_tv
 let buf_loop = (buf_tv*buf_ti - 1)/(buf_tv + buf_ti + 2)
@@ -436,7 +474,7 @@ let buf_ugf_hz = -1
 meas ac buf_ugf_hz when buf_loop_db=0
 meas ac buf_phase_deg find buf_loop_deg when buf_loop_db=0
 let buf_dc_db = buf_loop_db[0]
-echo "buf: loop gain $&buf_dc_db dB at 100 Hz, crossover $&buf_ugf_hz Hz"
+echo "buf: loop gain $&buf_dc_db dB at 1 kHz, crossover $&buf_ugf_hz Hz"
 if buf_ugf_hz > 0
   let buf_pm = 180 + buf_phase_deg
   echo "vref_buffer_pm_deg = $&buf_pm"
