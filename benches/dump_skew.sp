@@ -115,25 +115,81 @@ xmcbn hbn_s p2 csb_n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 .control
 set num_threads=1
 save v(hap) v(han) v(hbp) v(hbn) v(sa) v(sb) v(su) v(vdd)
+save v(vfb1) v(vcm) v(igm_p) v(igm_n) v(xreference.gp) v(xgm.cmc) v(outp) v(outn) v(xlogic.dump)
+
+* start the operating point with the transient fallback
+* Gmin and source stepping fail on the front end with its logic (tt run), and only
+* cost time, so they are skipped and the transient operating point (10 us with the
+* supply on and every clock low) is taken directly.
+optran 0 0 0 100n 10u 0
 
 * run aligned, early and late
 * The sum of the two hold voltages is read in the middle of each dump window,
 * where neither path is on and the equaliser keeps the sum. Path B integrates
-* from 0.5 us to 1 us and path A from 1 us to 1.5 us.
-* A failed operating point falls back to a transient one, which the first
-* half absorbs.
+* from 1.5 us to 2 us and path A from 2 us to 2.5 us, after a cycle and a half
+* that take the front end from the all-clocks-low start to its clocked state.
 let index = 0
 foreach skew 0 -1n 1n
   alterparam skew = $skew
   reset
-  tran 1n 1.51u 0 5n
+  tran 1n 2.51u 0 5n
+
+  * check that the start has settled before the measured halves
+  * Every storage node must repeat from 0.45 us to 1.45 us, the same instant of two
+  * cycles, within 0.1 mV for the bias and reference lines and 1 mV for the common
+  * modes, and the dump latch must sit at a rail at 1.45 us.
+  set unsettled = 0
+  let cm_out = (v(outp) + v(outn))/2
+  let cm_a = (v(hap) + v(han))/2
+  let cm_b = (v(hbp) + v(hbn))/2
+  let vfb1_node = v(vfb1)
+  let vcm_node = v(vcm)
+  let igm_p_node = v(igm_p)
+  let igm_n_node = v(igm_n)
+  let gp_node = v(xreference.gp)
+  let cmc_node = v(xgm.cmc)
+  foreach node vfb1_node vcm_node igm_p_node igm_n_node gp_node
+    let early = 1e9
+    let late = -1e9
+    meas tran early find $node at=0.45u
+    meas tran late find $node at=1.45u
+    let move_mv = 1e3*abs(late - early)
+    echo "skew $skew: $node moves $&move_mv mV in the cycle before the measured halves"
+    if move_mv > 0.1
+      set unsettled = 1
+    end
+  end
+  foreach node cmc_node cm_out cm_a cm_b
+    let early = 1e9
+    let late = -1e9
+    meas tran early find $node at=0.45u
+    meas tran late find $node at=1.45u
+    let move_mv = 1e3*abs(late - early)
+    echo "skew $skew: $node moves $&move_mv mV in the cycle before the measured halves"
+    if move_mv > 1
+      set unsettled = 1
+    end
+  end
+  let latch = v(vdd)[0]/2
+  meas tran latch find v(xlogic.dump) at=1.45u
+  let latch_share = latch/v(vdd)[0]
+  echo "skew $skew: dump latch at $&latch_share of the supply"
+  if abs(latch_share - 0.5) < 0.4
+    set unsettled = 1
+  end
+  if $unsettled = 1
+    echo "a storage node had not settled before the measured halves at skew $skew"
+    quit 1
+  end
+
+  * sample the sum of the hold voltages in each dump window
   let sum = v(hap) - v(han) + v(hbp) - v(hbn)
   let s1 = 1e9
   let s2 = 1e9
   let s3 = 1e9
-  meas tran s1 find sum at=0.5u
-  meas tran s2 find sum at=1u
-  meas tran s3 find sum at=1.5u
+  meas tran s1 find sum at=1.5u
+  meas tran s2 find sum at=2u
+  meas tran s3 find sum at=2.5u
   if s1 > 1e8 | s2 > 1e8 | s3 > 1e8
     echo "a sample of the hold voltages was not found at skew $skew"
     quit 1
@@ -141,16 +197,16 @@ foreach skew 0 -1n 1n
   let path_a = s3 - s2
   let path_b = s2 - s1
 
-  * time the driver lines around the dump at 0.5 us
+  * time the driver lines around the dump at 1.5 us
   let half = v(vdd)[0]/2
   let sa_fall = 1e9
   let su_rise = 1e9
   let su_fall = 1e9
   let sb_rise = 1e9
-  meas tran sa_fall when v(sa)=$&half fall=1 td=0.4u
-  meas tran su_rise when v(su)=$&half rise=1 td=0.4u
-  meas tran su_fall when v(su)=$&half fall=1 td=0.4u
-  meas tran sb_rise when v(sb)=$&half rise=1 td=0.4u
+  meas tran sa_fall when v(sa)=$&half fall=1 td=1.4u
+  meas tran su_rise when v(su)=$&half rise=1 td=1.4u
+  meas tran su_fall when v(su)=$&half fall=1 td=1.4u
+  meas tran sb_rise when v(sb)=$&half rise=1 td=1.4u
   if sa_fall > 1e8 | su_rise > 1e8 | su_fall > 1e8 | sb_rise > 1e8
     echo "an edge of SA, SU or SB was not found at skew $skew"
     quit 1

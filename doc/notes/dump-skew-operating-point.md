@@ -3,3 +3,5 @@
 The operating point of the front end with its logic failed at tt, and ngspice fell back to a transient operating point. At ss_cold even that failed, and the run stopped before its first step. At tt the run went on, but the output common mode of the transconductor was still moving from 0.41 V to 0.50 V across the measured halves, and the overlap loss with the old logic read -3.4% over the same halves in which a settled front end read -2.6%.
 
 The testbench now sets rshunt to 10 Gohm, as the noise and stability testbenches do. The operating point then converges by stepping at tt and ff_hot and by the transient operating point at ss_cold, and a 6 us run at tt showed the common-mode control node settled at 0.505 V from the first sample at 0.5 us. The settling at ss_cold was not checked in the same way.
+
+Every run still reached its operating point through the transient fallback (gmin and source stepping failed at tt), which leaves the front end in its all-clocks-low state. The testbench now skips the stepping, which only cost time, runs a cycle and a half before the measured halves, and stops the run unless every storage node repeats from 0.45 us to 1.45 us (the same instant of two cycles) within 0.1 mV for VFB1, VCM, the transconductor bias lines and the reference's mirror gate, and within 1 mV for the common-mode control node, the output common mode and the common mode of each pair of hold capacitors, with the dump latch at a rail. At tt the check fails. In a trial run of two cycles before the measured halves, the output common mode and both hold common modes still moved about 60 mV a cycle in the second cycle, VCM 2.3 mV and the common-mode control node 1.5 mV, while VFB1, the bias lines and the mirror gate repeated within 0.17 mV. The common-mode loop controls only 2 uA of each 10 uA top source, so it slews the 30 pF hold capacitors from the operating point's level by about 60 mV a cycle. Starting both paths closed through the operating point did not change this (58 mV in the second cycle). The dump_skew figures of earlier runs were therefore taken while the front end's common mode was still slewing.
