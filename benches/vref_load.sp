@@ -90,20 +90,22 @@ xlogic vdd 0 ph1 ph2 ph1e ph2e da db du rz lat d
 + p1 p1n p2 p2n p1e p1en p2e p2en sa san sb sbn su sun l ln fap fan fbp fbn fd fdn bs logic
 
 .options reltol=1e-3 method=gear abstol=1e-10
-.tran 2n 28u 0 10n
+.tran 2n 16u 0 10n
 .save v(vref) v(vfb2) i(vdd)
 
 .control
 set num_threads=1
 run
 
-* average over the last 16 cycles, and sample the level as each half ends
-meas tran vref_avg avg v(vref) from=12u to=28u
-meas tran fb2_avg avg v(vfb2) from=12u to=28u
-meas tran fb2_min min v(vfb2) from=12u to=28u
-meas tran fb2_end_p1 find v(vfb2) at=27.494u
-meas tran fb2_end_p2 find v(vfb2) at=27.994u
-meas tran idd avg i(vdd) from=12u to=28u
+* average over the last 8 cycles, and sample the level as each half ends
+* VREF settles through 1 Mohm within 4 us. At tt its average over 4 to 12 us and over
+* 12 to 28 us agreed within 0.1 uV, so 8 cycles from 8 us resolve the drop.
+meas tran vref_avg avg v(vref) from=8u to=16u
+meas tran fb2_avg avg v(vfb2) from=8u to=16u
+meas tran fb2_min min v(vfb2) from=8u to=16u
+meas tran fb2_end_p1 find v(vfb2) at=15.494u
+meas tran fb2_end_p2 find v(vfb2) at=15.994u
+meas tran idd avg i(vdd) from=8u to=16u
 
 * print the figures once every measure has found its window
 let found = 0
