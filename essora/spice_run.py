@@ -19,10 +19,14 @@ bread_temp read_temp 0 v=temper
 bread_code read_code 0 v=(v(trim0) > v(vdd)/2 ? 1 : 0) + (v(trim1) > v(vdd)/2 ? 2 : 0)
 + + (v(trim2) > v(vdd)/2 ? 4 : 0) + (v(trim3) > v(vdd)/2 ? 8 : 0)
 + + (v(trim4) > v(vdd)/2 ? 16 : 0) + (v(trim5) > v(vdd)/2 ? 32 : 0)
-.save v(read_temp) v(read_code) v(shunt_p) v(shunt_n)
-.meas tran run_temp_c avg v(read_temp) from={settle * 1u} to={(settle + cycles) * 1u}
-.meas tran run_code avg v(read_code) from={settle * 1u} to={(settle + cycles) * 1u}
-.meas tran run_vshunt_v avg v(shunt_p,shunt_n) from={settle * 1u} to={(settle + cycles) * 1u}"""
+bread_shunt read_shunt 0 v=v(shunt_p) - v(shunt_n)
+.save v(read_temp) v(read_code) v(read_shunt)
+.meas tran read_temp_avg avg v(read_temp) from={settle * 1u} to={(settle + cycles) * 1u}
+.meas tran read_code_avg avg v(read_code) from={settle * 1u} to={(settle + cycles) * 1u}
+.meas tran read_shunt_avg avg v(read_shunt) from={settle * 1u} to={(settle + cycles) * 1u}
+.meas tran run_temp_c param='read_temp_avg'
+.meas tran run_code param='read_code_avg'
+.meas tran run_vshunt_v param='read_shunt_avg'"""
 
 # read-back tolerances
 TEMPERATURE_TOLERANCE = 0.01
