@@ -4,7 +4,7 @@ CONFIG := signoff/essora.toml
 PYTHON ?= python3
 OUT := build/signoff/essora
 
-.PHONY: all deps test loop modulator modulator-full-scale trim bench signoff lock cases clean review-injection review-swing review-vref
+.PHONY: all deps test loop modulator modulator-full-scale trim bench crossed crossed-table signoff lock cases clean review-injection review-swing review-vref
 
 all: test
 
@@ -37,6 +37,14 @@ BENCH ?= noise
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)-$(CORNER)
+
+# run each block's shortest bench at the crossed corners, three at a time, and write the table
+crossed:
+	grep -v '^#' signoff/crossed/runs.txt | xargs -P 3 -L 1 scripts/crossed_run.sh
+	$(PYTHON) scripts/crossed_table.py
+
+crossed-table:
+	$(PYTHON) scripts/crossed_table.py
 
 # run the whole sign-off
 signoff:

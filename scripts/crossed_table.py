@@ -1,0 +1,209 @@
+"""Crossed-corner table"""
+
+import itertools
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ["signoff/essora.limits.toml", "signoff/essora.toml"]
+CROSSED = "signoff/crossed/crossed.toml"
+RUNS = "signoff/crossed/runs.txt"
+BUILD = "build/crossed"
+TABLE = "doc/crossed_corners.md"
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_figure(text, name):
+    """Every value printed under a name; raises when there is none or one is not a number."""
+    values = []
+    for line in text.splitlines():
+        match = re.match(rf"\s*{re.escape(name)}\s*=(.*)$", line)
+        if not match:
+            continue
+        token = match.group(1).strip()
+        try:
+            value = float(token)
+        except ValueError:
+            raise FigureError(f"{name} reads '{token}'") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{name} reads '{token}'")
+        values.append(value)
+    if not values:
+        raise FigureError(f"{name} is not printed")
+    return values
+
+
+def read_runs(root):
+    runs = []
+    for line in (root / RUNS).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            label, bench, corner, *settings = line.split()
+            at = dict(setting.split("=", 1) for setting in settings)
+            runs.append({"label": label, "bench": bench, "corner": corner, "at": at})
+    return runs
+
+
+def run_log(root, run):
+    """The run's log; raises when the run is missing or failed."""
+    folder = root / BUILD / f"{run['label']}-{run['corner']}"
+    status = folder.with_name(folder.name + ".status")
+    if not status.exists():
+        raise FigureError("not run")
+    code, seconds, commit = status.read_text().split()
+    run["minutes"], run["commit"] = int(seconds) / 60, commit
+    logs = sorted(folder.glob(f"spec/{run['bench']}/*/run.log"))
+    if code != "0" or len(logs) != 1:
+        printed = folder.with_name(folder.name + ".out")
+        text = printed.read_text() if printed.exists() else ""
+        text += logs[0].read_text() if len(logs) == 1 else ""
+        errors = [line.strip() for line in text.splitlines() if re.search(r"error|too small|timed out", line, re.I)]
+        raise FigureError(f"failed with status {code}" + (f": {errors[0][:120]}" if errors else ""))
+    return logs[0].read_text()
+
+
+def same(left, right):
+    try:
+        return float(left) == float(right)
+    except (TypeError, ValueError):
+        return str(left) == str(right)
+
+
+def matches(row, run):
+    """A row reads a run when the bench agrees and so does every setting but the supply."""
+    if row["figure"].split(".")[0] != run["bench"]:
+        return False
+    for key, wanted in row.get("at", {}).items():
+        if key == "vdd":
+            continue
+        wanted = wanted if isinstance(wanted, list) else [wanted]
+        if key not in run["at"] or not any(same(value, run["at"][key]) for value in wanted):
+            return False
+    return True
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def judge(row, values):
+    """The worst value and whether every value holds; the pick starts from no value."""
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    worst = None
+    for value in values:
+        if worst is None or min(value - low, high - value) < min(worst - low, high - worst):
+            worst = value
+    return worst, all(low <= value <= high for value in values)
+
+
+def build_table(root):
+    runs = read_runs(root)
+    corners = {corner["name"]: corner for corner in tomllib.loads((root / CROSSED).read_text())["corner"]}
+    crossings = list(dict.fromkeys(run["corner"] for run in runs))
+    logs = {}
+    for run in runs:
+        try:
+            logs[id(run)] = run_log(root, run)
+        except FigureError as error:
+            logs[id(run)] = error
+
+    # group the rows that share a figure, limit and settings
+    groups = {}
+    for config in CONFIGS:
+        for row in tomllib.loads((root / config).read_text()).get("spec", []):
+            at = {key: value if isinstance(value, list) else [value]
+                  for key, value in row.get("at", {}).items() if key != "vdd"}
+            for combination in itertools.product(*at.values()):
+                variant = dict(row, at=dict(zip(at, combination)))
+                if not any(matches(variant, run) for run in runs):
+                    continue
+                settings = tuple((key, str(value)) for key, value in variant["at"].items())
+                key = (row["figure"], row.get("min"), row.get("max"), settings)
+                groups.setdefault(key, {"row": variant, "names": []})["names"].append(row["name"])
+
+    lines = [
+        f"<!-- Generated by scripts/crossed_table.py from the runs in {BUILD}; do not edit. -->",
+        "",
+        "# Crossed corners",
+        "",
+        "The locked corners set process, supply, temperature and passives together. The runs below cross them "
+        "within the specification's ranges, one bench a block, outside CI. They run on the schematic with "
+        "`make crossed`, which calls `signoff sim` on the crossed-corner configuration.",
+        "",
+        "| Crossing | Devices | Supply (V) | Temperature (C) | Resistors, capacitors, HBT |",
+        "|---|---|---|---|---|",
+    ]
+    for name in crossings:
+        corner = corners[name]
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'typical')} |")
+
+    lines += ["", "| Row | Figure | Limit | Unit | " + " | ".join(crossings) + " |", "|---" * (4 + len(crossings)) + "|"]
+    failures = []
+    for (figure, _, _, settings), group in groups.items():
+        row, name = group["row"], figure.split(".")[1]
+        cells = []
+        for corner in crossings:
+            values, failed = [], None
+            for run in runs:
+                if run["corner"] != corner or not matches(row, run):
+                    continue
+                try:
+                    text = logs[id(run)]
+                    if isinstance(text, FigureError):
+                        raise text
+                    values += read_figure(text, name)
+                except FigureError as error:
+                    failed = failed or str(error)
+            if failed == "not run" or not (failed or values):
+                cells.append("not run")
+            elif failed:
+                cells.append("failed")
+                failures.append(f"- {', '.join(group['names'])} at {corner}: {failed}")
+            else:
+                worst, met = judge(row, values)
+                cells.append(f"{worst:.4g} {'met' if met else 'unmet'}")
+        label = ", ".join(group["names"]) + "".join(f" ({key} {value})" for key, value in settings)
+        lines.append(f"| {label} | {figure} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    if failures:
+        lines += ["", "Failed figures:", ""] + sorted(set(failures))
+
+    # print the figures of benches that no row reads
+    for bench in dict.fromkeys(run["bench"] for run in runs):
+        if any(group["row"]["figure"].startswith(bench + ".") for group in groups.values()):
+            continue
+        names, values = [], {}
+        for run in (run for run in runs if run["bench"] == bench):
+            text = logs[id(run)]
+            found = {} if isinstance(text, FigureError) else dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+            names += [name for name in found if name not in names]
+            values[run["corner"]] = "failed" if isinstance(text, FigureError) else found
+        lines += ["", f"No row reads the {bench} bench. It printed:", "",
+                  "| Figure | " + " | ".join(values) + " |", "|---" * (1 + len(values)) + "|"]
+        for name in names:
+            cells = [found if found == "failed" else found.get(name, "not printed") for found in values.values()]
+            lines.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
+
+    # list the runs
+    lines += ["", "| Run | Crossing | Settings | Minutes | Commit |", "|---|---|---|---|---|"]
+    for run in runs:
+        state = logs[id(run)]
+        minutes = f"{run['minutes']:.1f}" if "minutes" in run else "not run"
+        if isinstance(state, FigureError) and "minutes" in run:
+            minutes += " (failed)"
+        settings = ", ".join(f"{key}={value}" for key, value in run["at"].items())
+        lines.append(f"| {run['label']} | {run['corner']} | {settings} | {minutes} | {run.get('commit', '')} |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
+    print(f"crossed: reading the runs under {root / BUILD}")
+    (root / TABLE).write_text(build_table(root))
+    print(f"crossed: wrote {root / TABLE}")
