@@ -64,7 +64,8 @@ def run_log(root, run):
         text += logs[0].read_text() if len(logs) == 1 else ""
         errors = [line.strip() for line in text.splitlines() if re.search(r"error|too small|timed out", line, re.I)]
         raise FigureError(f"failed with status {code}" + (f": {errors[0][:120]}" if errors else ""))
-    return logs[0].read_text()
+    post = logs[0].with_name("post.log")
+    return logs[0].read_text() + (post.read_text() if post.exists() else "")
 
 
 def same(left, right):
@@ -183,11 +184,11 @@ def build_table(root):
             text = logs[id(run)]
             found = {} if isinstance(text, FigureError) else dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
             names += [name for name in found if name not in names]
-            values[run["corner"]] = "failed" if isinstance(text, FigureError) else found
+            values[run["corner"]] = ("not run" if str(text) == "not run" else "failed") if isinstance(text, FigureError) else found
         lines += ["", f"No row reads the {bench} bench. It printed:", "",
                   "| Figure | " + " | ".join(values) + " |", "|---" * (1 + len(values)) + "|"]
-        for name in names:
-            cells = [found if found == "failed" else found.get(name, "not printed") for found in values.values()]
+        for name in names or ["(none)"]:
+            cells = [found if isinstance(found, str) else found.get(name, "not printed") for found in values.values()]
             lines.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
 
     # list the runs

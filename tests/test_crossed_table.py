@@ -95,7 +95,8 @@ def project(tmp_path):
     write_run(tmp_path, "startup_1m", "startup", "ff_low_hot", "settle_us = 3.5\n")
     write_run(tmp_path, "startup_1m", "startup", "ss_high_cold", None,
               status="1 30 abc1234")
-    write_run(tmp_path, "common_mode", "common_mode", "ff_low_hot", "margin_low_mv = -60.5\n")
+    write_run(tmp_path, "common_mode", "common_mode", "ff_low_hot", "margin_low_mv = 31\n")
+    write(tmp_path / "build/crossed/common_mode-ff_low_hot/spec/common_mode/ff_low_hot/post.log", "margin_low_mv = -60.5\n")
     return tmp_path
 
 
