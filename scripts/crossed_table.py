@@ -63,7 +63,7 @@ def run_log(root, run):
         text = printed.read_text() if printed.exists() else ""
         text += logs[0].read_text() if len(logs) == 1 else ""
         errors = [line.strip() for line in text.splitlines() if re.search(r"error|too small|timed out", line, re.I)]
-        raise FigureError(f"failed with status {code}" + (f": {errors[0][:120]}" if errors else ""))
+        raise FigureError(f"failed with status {code}" + (f": {errors[0].split(', Error')[0][:160]}" if errors else ""))
     post = logs[0].with_name("post.log")
     return logs[0].read_text() + (post.read_text() if post.exists() else "")
 
@@ -136,7 +136,10 @@ def build_table(root):
         "",
         "The locked corners set process, supply, temperature and passives together. The runs below cross them "
         "within the specification's ranges, one bench a block, outside CI. They run on the schematic with "
-        "`make crossed`, which calls `signoff sim` on the crossed-corner configuration.",
+        "`make crossed`, which calls `signoff sim` on the crossed-corner configuration. A row that the sign-off "
+        "runs at 1.14 V shares a line with its own row at the nominal supply, and both are read at the crossing's "
+        "supply. Each cell gives the worst value a run printed, and a run that stopped or printed no number shows "
+        "as failed.",
         "",
         "| Crossing | Devices | Supply (V) | Temperature (C) | Resistors, capacitors, HBT |",
         "|---|---|---|---|---|",
