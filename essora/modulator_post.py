@@ -79,6 +79,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     mean, v_in = balanced_mean(folder, vdd)
+    if mean * v_in <= 0:
+        raise MeasureError(f"the mean {mean:.4g} does not follow the input of {v_in:.4g} V: the loop does not track")
     word, _ = sinc3_word(folder, vdd)
     print(f"mean = {mean:.6f}")
     print(f"gain_error_pct = {gain_error_pct(mean, v_in):.4f}")

@@ -148,3 +148,12 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["sinc3_word_error_pct"] == pytest.approx((word / (0.0201 / 0.05) - 1) * 100, abs=1e-3)
     assert printed["hold_swing_v"] == pytest.approx(hold_peak, abs=1e-4)
     assert printed["ota_swing_v"] == pytest.approx(0.31, abs=1e-4)
+
+
+@pytest.mark.parametrize("v_in", [-0.02, 0.0])
+def test_main_fails_when_the_mean_does_not_follow_the_input(tmp_path, monkeypatch, v_in):
+    _write_loop_run(tmp_path, mean=0.4, v_in=v_in)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match="does not track"):
+        modulator_post.main()

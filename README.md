@@ -58,11 +58,13 @@ On a machine with the tools below, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current and the peak swings |
+| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current and the peak swings; it fails when a run stops or the loop does not track |
 | `make test` | installs the Python packages and runs the unit tests and the loop model's bounds |
 | `make modulator-full-scale` | runs the whole modulator at typical at -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV |
 
-`.ci/run` runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make trim` runs the trim procedure, and `make signoff` runs the whole sign-off.
+`.ci/run` runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make trim` runs the trim procedure, `make crossed` runs each block's shortest bench at the crossed corners (about 70 runs, three at a time, a few hours on this machine), and `make signoff` runs the whole sign-off.
+
+`make modulator` runs the modulator testbench under the bench name modulator_typical, which no row reads. Under its own name the bench also feeds the model_agreement row, which has no figure until the model is built, so `signoff sim` would exit with an error even when the modulator works.
 
 ## Tools
 
@@ -111,7 +113,7 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 ### Trim
 
-`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.50% per code (stability bench), but the gain moves by only about 0.45% per code at tt (trim bench in the CI run of b721c71), which is why the step is measured rather than assumed.
+`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.495% per code, but the FB1 units move by 0.467% (fb1_code development bench at tt, `make bench BENCH=fb1_code`), because the diode's drain level follows I_REF while the folding nodes stay where the front end holds them, and the gain moves by about 0.45% per code at tt (trim bench in the CI run of b721c71). The step is therefore measured rather than assumed (design note on the trim step).
 
 ### Simulation time
 
@@ -127,14 +129,16 @@ The CI run of b721c71 took 62 minutes on 8 cores of this machine, well past the 
 | Path | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level essora.spice |
-| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp is a development bench of the comparator's decision and offset that no row reads |
+| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp and fb1_code.sp are development benches of the comparator's decision and offset and of the FB1 unit current against the trim code, which no row reads |
 | essora/ | the bench scripts and the trim procedure |
 | scripts/injection.py | sets up the design-review run with offset current at the transconductor output (`make review-injection`) |
 | scripts/time_points.py | writes the forced time points of the modulator testbench from its list of windows |
+| scripts/crossed_run.sh, scripts/crossed_table.py | run one bench at one crossed corner for `make crossed`, and write the crossed-corner table from the runs |
 | scripts/device_points.py | prints the single-device operating points of the front-end headroom budget |
 | model/loop.py | the discrete-time model of the loop that sets C_H, C_S, C_I and C_R |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the configuration, the locked limits and the list of open items; signoff/crossed/ holds the crossed corners and the list of their runs, outside CI |
 | tests/ | unit tests, test cases in tests/cases and planted faults in tests/faults |
 | doc/design_review.rst | the reviews of the architecture plan and of its changes, and the runs that cover them |
 | doc/front_end_headroom.md | the transconductor's stack budget at 1.14 V |
+| doc/crossed_corners.md | the crossed-corner table, written by scripts/crossed_table.py |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
