@@ -5,11 +5,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = (ROOT / "benches/modulator.sp", ROOT / "benches/vref_load.sp")
 
 # windows within one 1000 ns cycle, in ns, where a latch flips: DU edges, LAT fall, PH2 rise, LAT rise
 WINDOWS = ((0.0, 1.6), (10.2, 11.4), (27.9, 29.6), (490.2, 491.4), (505.0, 506.6), (510.2, 511.4),
            (990.2, 991.4), (997.9, 999.9))
+
+# widen the DU windows by the dump skew testbench's 1 ns either way
+DU_EDGES = (10.2, 490.2, 510.2, 990.2)
+SKEWED = tuple((start - 1.0, end + 1.0) if start in DU_EDGES else (start, end) for start, end in WINDOWS)
+
+BENCHES = {ROOT / "benches/modulator.sp": WINDOWS, ROOT / "benches/vref_load.sp": WINDOWS,
+           ROOT / "benches/dump_skew.sp": SKEWED}
 SPACING = 0.1
 SOURCE = re.compile(r"vstep step 0 pwl\(.*?\) r=0", re.S)
 
@@ -37,12 +43,12 @@ def source_text(windows=WINDOWS, spacing=SPACING, width=100):
 
 
 def main():
-    for bench in BENCHES:
+    for bench, windows in BENCHES.items():
         text = bench.read_text()
         if not SOURCE.search(text):
             print(f"no vstep source in {bench}", file=sys.stderr)
             return 1
-        bench.write_text(SOURCE.sub(lambda _: source_text(), text, count=1))
+        bench.write_text(SOURCE.sub(lambda _: source_text(windows), text, count=1))
         print(f"wrote the time points of {bench}")
     return 0
 

@@ -17,10 +17,19 @@ def corners(text):
     return [float(word.rstrip("n")) for word in body[0::2]]
 
 
-@pytest.mark.parametrize("bench", ["modulator.sp", "vref_load.sp"])
+@pytest.mark.parametrize("bench", ["modulator.sp", "vref_load.sp", "dump_skew.sp"])
 def test_bench_holds_the_written_source(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    assert time_points.SOURCE.search(text)[0] == time_points.source_text()
+    path = ROOT / "benches" / bench
+    assert time_points.SOURCE.search(path.read_text())[0] == time_points.source_text(time_points.BENCHES[path])
+
+
+def test_skewed_windows_cover_each_du_edge_moved_by_a_nanosecond():
+    times = corners(time_points.source_text(time_points.SKEWED))
+    for edge in (10.0, 490.0, 510.0, 990.0):
+        for skew in (-1.0, 0.0, 1.0):
+            start = edge + skew + 0.2
+            assert any(abs(t - start) < 1e-6 for t in times)
+            assert any(abs(t - (start + 1.2)) < 1e-6 for t in times)
 
 
 def test_corners_rise_through_one_cycle():
