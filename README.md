@@ -103,7 +103,17 @@ In this drive the transconductor is not linear enough. Its Gm rises with the com
 
 The FB1 DAC is not chopped, so its low-frequency noise reaches the band multiplied by the bit density. The noise testbench estimates it at the input at full scale (bit mean 0.8) and adds it in power to the input noise. The units and their two-unit diode are 140 um by 35 um, and the reference's pass device, mirror and amplifier are long devices, so the DAC adds about 18 nV/rtHz (noise bench, CI run of b721c71). The 2 um units they replaced gave 135 to 162 nV/rtHz (CI run of 88f6026). The design note on the FB1 DAC's low-frequency noise gives each device's share.
 
-The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate (estimates from the gate areas), which slowed the reference's start-up to 9 to 12 us (startup testbench runs on the schematic made while designing, before the kick). A start-up kick pulls the mirror gate down while I_REF is below about half its value, and once on until it reaches about 70%. A second part charges VFB1 while a replica of the units carries less than a third of its final current, and because the replica's long channel lags the rising gate, it ends near the final current. Each part is switched by a current comparator that sits at a rail once the reference has settled, so in operation the kick draws only its comparators' bias of about 0.4 uA (estimated from single-device runs of the comparators' devices), and the DAC noise reads the same with it (18.1 nV/rtHz at tt, noise bench runs before and after the kick and the CI run of b721c71). The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate).
+The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the mirror gate (estimates from the gate areas), which slowed the reference's start-up to 9 to 12 us (startup testbench runs on the schematic made while designing, before the kick). A start-up kick pulls the mirror gate down while I_REF is below about half its value, and once on until it reaches about 70%. A second part charges VFB1 while a replica of the units carries less than a third of its final current, and because the replica's long channel lags the rising gate, it ends near the final current. Each part is switched by a current comparator that sits at a rail once the reference has settled, so in operation the kick draws only its comparators' bias of about 0.4 uA (estimated from single-device runs of the comparators' devices), and the DAC noise reads the same with it (18.1 nV/rtHz at tt, noise bench runs before and after the kick and the CI run of b721c71). The startup testbench requires the unit current to settle within 1% as well (design note on the modulator testbench and the FB1 gate), and rows of the project's own hold the final state at both ramps: the core current, the five bias lines, I_REF, the FB1 unit current over I_REF, the start-up device and its sense leaker, and the FB2 level, so that a bias or reference that settles in a wrong state fails even though nothing moves (design note on the startup testbench's final state).
+
+### Testbenches and their stand-ins
+
+Most testbenches drive the blocks they judge as the macro drives them, and reach their operating point only through ngspice's transient fallback, so the offset and dump_skew testbenches compare every storage node (VFB1, the bias lines, VCM, the common modes of the transconductor output and of each pair of hold capacitors, and the dump latch where the logic is present) over the period before their measured window, and stop without a figure if one has moved. The offset testbench therefore leaves four pattern periods out (16 us) and the dump_skew testbench fourteen cycles, because the transconductor's common-mode loop, which controls only a fifth of each top source, takes about 2 us a time constant to slew the hold capacitors at ss_cold.
+
+The offset row still runs on a testbench that feeds the FB1 gate from an ideal current into a copy of the reference's diode, drives the switches from ideal complementary sources and holds the second integrator's virtual grounds with an ideal source. The development testbench offset_macro replaces all three with the macro's reference, logic, OTA and comparator, and reads -2.45 uV at tt with no mismatch against -2.3 uV, but a run takes 22.5 minutes, so the row's 90 runs would need about 34 core-hours (design note on the offset testbench built from the macro's own blocks). That and the other testbenches' stand-ins stay listed in signoff/pending.
+
+### Crossed corners
+
+The locked corners move process, supply, temperature and passives together. `make crossed` runs each block's shortest testbench, and the modulator at +20 mV, at six crossings outside CI: ff devices at 1.14 V and 85 C, ss devices at 1.26 V and -40 C, tt devices with wcs and with bcs passives, ff devices with wcs passives and ss devices with bcs passives. The crossed-corner table in doc/ gives every figure. Every block works at every crossing, the modulator's untrimmed gain stays within -6.8% and the least phase margin is 64.3 deg (reference loop, ss devices with bcs passives). The input noise reads 45.4 nV/rtHz with ff devices, 85 C and wcs passives, just over its 45, because the high-resistance degeneration lowers Gm to 58.9 uS, and with the FB1 DAC it reads 49.4 there. The dump_skew testbench finds no operating point with ss devices at 1.26 V and -40 C, where the modulator testbench, which starts from zero, runs. Both stay listed in signoff/pending, with the transconductor's linearity rows, which miss at the crossings as at the locked corners. The table's dump_skew figures come from the testbench before it was made to settle.
 
 ### Timing
 
