@@ -185,7 +185,7 @@ let cmc_node = v(xgm.cmc)
 * The first five nodes are bias and reference lines, the rest common modes.
 let count = 0
 foreach node vfb1_node vcm_node igm_p_node igm_n_node gp_node cmc_node cm_out cm_a cm_b
-  let limit_mv = 0.1 + 0.9*(count > 4)
+  let limit_mv = 0.1 + 0.9*(count gt 4)
   let count = count + 1
   let early = 1e9
   let late = -1e9
