@@ -10,7 +10,7 @@ Essora front-end offset
 .include ../circuits/hold.spice
 .include ../circuits/integrator.spice
 
-.param vcm_in=0 vos_test=0 vcal=1m tcal=12u tback=16u
+.param vcm_in=0 vos_test=0 vcal=1m tcal=20u tback=24u
 
 * supply
 vsupply vdd 0 {vdd}
@@ -98,20 +98,55 @@ xsampling vdd 0 hap han hbp hbn vcm p1 p1n p2 p2n p1e p1en p2e p2en vg vg integr
 
 .control
 set num_threads=1
-save v(hap) v(han) v(hbp) v(hbn)
+save v(hap) v(han) v(hbp) v(hbn) v(outp) v(outn) v(xgm.cmc) v(vcm) v(vfb1) v(igm_p) v(igm_n)
 
-* run three pattern periods at zero input, one at +1 mV and one more at zero
+* run five pattern periods at zero input, one at +1 mV and one more at zero
 * The FB1 pattern repeats every 4 us, so the sum is sampled once a period, inside
-* the dump window. The first two periods are left out. At ss_cold the output
-* common mode still rises by about 50 mV from power-up during the second one,
-* and the mismatch of the current sources turns that into a slope worth up to
-* 290 uV.
-tran 1n 20.01u 0 10n
+* the dump window. The first four periods are left out. At ss_cold the output
+* common mode rises by about 40 mV from power-up from 4 us to 8 us and settles
+* with a time constant of about 2 us, and the mismatch of the current sources
+* turns its motion into a slope worth up to 290 uV.
+tran 1n 28.01u 0 10n
+
+* check that the start has settled before the first zero-input period
+* The operating point comes from ngspice's transient fallback, so every storage node
+* must repeat over the period before the window: within 0.1 mV for VFB1 and the bias
+* lines, 1 mV for VCM, the output common mode and its control node (about 6.5 uV of
+* offset a millivolt, from the note on the offset outliers at ss_cold) and 2 mV for
+* the common mode of each pair of hold capacitors.
+set unsettled = 0
+let cm_out = (v(outp) + v(outn))/2
+let cm_a = (v(hap) + v(han))/2
+let cm_b = (v(hbp) + v(hbn))/2
+let vfb1_node = v(vfb1)
+let vcm_node = v(vcm)
+let igm_p_node = v(igm_p)
+let igm_n_node = v(igm_n)
+let cmc_node = v(xgm.cmc)
+let count = 0
+foreach node vfb1_node igm_p_node igm_n_node vcm_node cm_out cmc_node cm_a cm_b
+  let limit_mv = 0.1 + 0.9*(count gt 2) + (count gt 5)
+  let count = count + 1
+  let early = 1e9
+  let late = -1e9
+  meas tran early find $node at=12u
+  meas tran late find $node at=16u
+  let move_mv = 1e3*abs(late - early)
+  echo "$node moves $&move_mv mV in the period before the window"
+  if move_mv > limit_mv
+    set unsettled = 1
+  end
+end
+if $unsettled = 1
+  echo "offset: a storage node had not settled before the first zero-input period"
+  quit 1
+end
+
 let sum = v(hap) - v(han) + v(hbp) - v(hbn)
-meas tran start find sum at=8u
-meas tran calibrate find sum at=12u
-meas tran finish find sum at=16u
-meas tran after find sum at=20u
+meas tran start find sum at=16u
+meas tran calibrate find sum at=20u
+meas tran finish find sum at=24u
+meas tran after find sum at=28u
 
 * remove the leak of the state from the slopes
 * The hold capacitors leak in proportion to the state, so a slope read at a

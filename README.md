@@ -107,7 +107,7 @@ The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the 
 
 ### Testbenches and their stand-ins
 
-Most testbenches drive the blocks they judge as the macro drives them, and reach their operating point only through ngspice's transient fallback, so the offset and dump_skew testbenches compare every storage node (VFB1, the bias lines, VCM, the common modes of the transconductor output and of each pair of hold capacitors, and the dump latch where the logic is present) over the period before their measured window, and stop without a figure if one has moved. The offset testbench therefore leaves four pattern periods out (16 us) and the dump_skew testbench fourteen cycles, because the transconductor's common-mode loop, which controls only a fifth of each top source, takes about 2 us a time constant to slew the hold capacitors at ss_cold.
+The offset and dump_skew testbenches reach their operating point only through ngspice's transient fallback, so they compare every storage node (VFB1, the bias lines, VCM, the common modes of the transconductor output and of each pair of hold capacitors, and the dump latch where the logic is present) over the period before their measured window, and stop without a figure if one has moved. The offset testbench therefore leaves four pattern periods out (16 us) and the dump_skew testbench fourteen cycles, because the transconductor's common-mode loop, which controls only a fifth of each top source, takes about 2 us a time constant to slew the hold capacitors at ss_cold.
 
 The offset row still runs on a testbench that feeds the FB1 gate from an ideal current into a copy of the reference's diode, drives the switches from ideal complementary sources and holds the second integrator's virtual grounds with an ideal source. The development testbench offset_macro replaces all three with the macro's reference, logic, OTA and comparator, and reads -2.45 uV at tt with no mismatch against -2.3 uV, but a run takes 22.5 minutes, so the row's 90 runs would need about 34 core-hours (design note on the offset testbench built from the macro's own blocks). That and the other testbenches' stand-ins stay listed in signoff/pending.
 
@@ -139,7 +139,7 @@ The CI run of b721c71 took 62 minutes on 8 cores of this machine, well past the 
 | Path | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level essora.spice |
-| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp and fb1_code.sp are development benches of the comparator's decision and offset and of the FB1 unit current against the trim code, which no row reads |
+| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp, fb1_code.sp and offset_macro.sp are development benches of the comparator's decision and offset, of the FB1 unit current against the trim code and of the offset with the macro's own blocks, which no row reads |
 | essora/ | the bench scripts and the trim procedure |
 | scripts/injection.py | sets up the design-review run with offset current at the transconductor output (`make review-injection`) |
 | scripts/time_points.py | writes the forced time points of the modulator testbench from its list of windows |

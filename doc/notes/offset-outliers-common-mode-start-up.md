@@ -19,3 +19,5 @@ The testbench now leaves out the first two periods. It takes the zero-input slop
 The 30-sample run at ss_cold with this testbench read |mean| + 3 sigma of 43.5 uV (mean -11.5 uV, sigma 10.7 uV), with every sample between -28.0 and 16.6 uV and samples 11, 14 and 23 at -6.1, 10.6 and 16.6 uV. At tt the 30-sample run read 36.0 uV against 36.9 uV with the 16 us testbench. No circuit was changed.
 
 The same runs showed that the testbench's interpolated output (ngspice's interp option) held wrong values at some instants, up to 83 V on a hold node in a 32 us run, although the error at the three sampled instants was small (127.37 uV against 126.95 uV from accepted points for sample 11). The testbench now reads the three states with measurements at 8, 12 and 16 us on the accepted points. The CI run with both changes read |mean| + 3 sigma of 36.0, 39.7 and 40.0 uV at tt, ss_cold and ff_hot.
+
+The testbench reaches its operating point only through ngspice's transient fallback, so it now compares every storage node over the period before its window and stops without a figure if one has moved: VFB1 and the bias lines by 0.1 mV, VCM, the output common mode and its control node by 1 mV, and the common mode of each pair of hold capacitors by 2 mV. With the window at 8 us the nominal run at ss_cold failed this check, with the output common mode moving 39 mV and VCM 5.3 mV from 4 us to 8 us. The window now starts at 16 us and a run is 28 us long. At ss_cold the nominal run then moved at most 0.18 mV, and in the 30-sample run the largest moves were 0.44 mV for the output common mode and 0.51 mV for a pair of hold capacitors. That run read |mean| + 3 sigma of 18.0 uV (sigma 5.3 uV, samples from -17.4 to +3.8 uV) in about 171 s a sample with six runs on the machine, against 16.4 uV with the window at 8 us in the CI run of b721c71.
