@@ -46,18 +46,8 @@ xloadswhp vfb2 0 crh vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 xloadswln vfb2 vdd crl 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xloadswlp vfb2 0 crl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* force a time point every 20 ns after a slow ramp
-* A slow ramp is taken in steps of up to a thousandth of its length, since the supply
-* moves slowly, and this source, which drives nothing, holds the step at 20 ns through
-* the settling that is measured. A fast ramp keeps the 20 ns limit throughout and gets
-* no forced points, which would triple its run time.
-.param tmax={max(20n, ramp/1000)}
-.param forced={ramp > 10u ? 20n : 1}
-vstep step 0 pwl(0 0 {forced} 1m {2*forced} 0) td={ramp} r=0
-rstep step 0 1k
-
 .csparam rampend={ramp}
-.tran 2n {ramp+tafter} 0 {tmax}
+.tran 2n {ramp+tafter} 0 20n
 .save @n.xref.xcore.xmpp.nsg13_lv_pmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids]
 .save @n.xbias.xms.nsg13_lv_nmos[ids] @n.xbias.xmpl.nsg13_lv_pmos[ids] i(vfold) v(vfb2)
 .save @n.xloadgp.nsg13_lv_pmos[ids] @n.xloadop.nsg13_lv_pmos[ids] @n.xloadgn.nsg13_lv_nmos[ids]

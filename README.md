@@ -18,12 +18,12 @@ The modulator is a down-converting feedback delta-sigma. The input is chopped at
 
 ## Results
 
-All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit b721c71 on a clean clone (`.ci/run`, 8 cores, exit 0, SIGNOFF OPEN). signoff/pending lists every row that is not met and why.
+All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit e215a25 on a clean clone (`.ci/run`, 8 cores, 66.5 minutes), which ended in SIGNOFF FAIL on one run: the startup testbench's 1 ms ramp at ss_cold stopped with a timestep too small. That testbench was mended in the next commit, and the startup figures below come from its run at the three corners after the mend (`signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`). The whole CI has not been run on that commit. signoff/pending lists every row that is not met and why.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Input noise at 1 kHz, .noise estimate, worst of 0 V and 0.15 V common mode (nV/rtHz) | at most 45 | 37.8 | 35.1 | 41.0 | met |
-| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples (uV) | at most 60 | 14.1 | 16.4 | 52.6 | met |
+| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples, testbench with stand-ins (uV) | at most 60 | 14.1 | 18.0 | 52.6 | met |
 | Untrimmed gain error at +20 mV (%) | within 15 | -0.56 | -0.94 | -4.97 | met |
 | Tracking at +20 mV and -20 mV, tt (%) | within 15 | -0.56 and -0.76 | | | met |
 | Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | +0.19 (code 33) | | | met |
@@ -35,6 +35,7 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | Phase margin, reference loop, worst of codes 0, 32, 63 (deg) | at least 60 | 67.9 | 64.3 | 69.7 | met |
 | Phase margin, FB2 follower (deg), project row | at least 60 | 82.5 | 83.3 | 81.6 | met |
 | Bias, reference and FB1 unit settling after a 1 us ramp (us) | at most 20 | 3.18 | 4.71 | 3.40 | met |
+| Final state after start-up at both ramps: core current (uA), worst bias line against twice the core (%), unit over I_REF, project rows | 0.6 to 1.6, within 10, 0.825 to 0.875 | 1.01, +1.36, 0.853 | 0.70, +1.18, 0.849 | 1.35, +1.65, 0.859 | met |
 | FB1 DAC noise at full scale, 1 kHz, .noise estimate (nV/rtHz), project row | at most 20 | 18.1 | 18.0 | 18.1 | met |
 | Input noise and FB1 DAC noise at full scale (nV/rtHz), project row | at most 45 | 41.9 | 39.5 | 44.9 | met |
 | Gm shift from 0 to 0.15 V common mode (%), project row | within 0.25 | +0.60 | +0.19 | +8.44 | not met |
@@ -45,12 +46,12 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | HD2, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -65.0, -91.8 | -75.2, -98.5 | -41.2, -71.6 | not met but at tt and ss_cold with INN at 140 mV |
 | HD2 at 1.14 V, INN at 10 mV and 140 mV (dB), project rows | at most -85 | -63.3, -89.4 | -75.2, -98.5 | -37.3, -68.5 | not met but at tt and ss_cold with INN at 140 mV |
 | HD3, INN at 10 mV and at 140 mV (dB), project rows | at most -85 | -77.1, -82.3 | -78.3, -79.4 | -59.0, -82.1 | not met |
-| Path charge change with DU 1 ns early or late (%), project row | within 0.1 | +0.003 | +0.009 | +0.005 | met |
+| Path charge change with DU 1 ns early or late, settled front end (%), project row | within 0.1 | +0.0060 | +0.0083 | +0.0043 | met |
 | VREF pin drop from a 1 Mohm source (mV), project row | at most 0.1 | 0.012 | 0.004 | 0.062 | met |
 | SNDR, model (dB) | at least 76 | | | | model not built |
 | Model against transistors (%) | within 1 | | | | model not built |
 
-The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
+The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
 
 ## Quick start
 
@@ -119,7 +120,7 @@ The locked corners move process, supply, temperature and passives together. `mak
 
 The bench supplies the clock phases through 200 ohm with 1 ns edges (T = 1000 ns): PH1 5 to 495 ns, PH2 505 to 995 ns, PH1E and PH2E falling 10 ns earlier, DA 10 to 490 ns, DB 510 to 990 ns, DU 490 to 510 ns and 990 to 1010 ns, RZ 50 to 450 ns and 550 to 950 ns, LAT 998 to 1028 ns. BS is valid from the rise of PH2.
 
-The dump starts when DU rises, but only once both path switches are off, and it lasts until DA or DB rises, whatever DU does in between. The paths close only after the dump is off. Skew between the DA, DB and DU pins therefore never shorts a held capacitor, and each integration starts on a path edge. With DU 1 ns early or late the charge of a path moves by less than 0.03% (dump_skew bench).
+The dump starts when DU rises, but only once both path switches are off, and it lasts until DA or DB rises, whatever DU does in between. The paths close only after the dump is off. Skew between the DA, DB and DU pins therefore never shorts a held capacitor, and each integration starts on a path edge. With DU 1 ns early or late the charge of a path moves by less than 0.01% once the front end has settled (dump_skew bench).
 
 ### Trim
 
@@ -133,7 +134,7 @@ The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in 
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
-The CI run of b721c71 took 62 minutes on 8 cores of this machine, well past the 30 minute aim: 56 minutes for the spec check and 6 for the fault check. The 90 offset runs come first and end about 31 minutes in, the trim starts once they are all dispatched, and its two stages take about 15 minutes each. A modulator run of 32 cycles takes 10 to 20 minutes depending on the load. The modulator's time-out is 40 minutes and the trim's 80.
+The CI run of e215a25 took 66.5 minutes on 8 cores of this machine, past the 30 minute aim: 62 minutes for the spec check and 4 for the fault check. signoff dispatches runs in the order of the specification's rows, and no setting of the project's changes that order, so the 90 offset runs (180 to 220 s each on a loaded machine) come first and take the first 37 minutes, and the trim starts only then. Its two dependent stages of three 32-cycle modulator runs take 25 minutes, and the dump_skew runs (12 minutes each), which come late in the order, end with it. The vref_load testbench was shortened for this run (from about 590 to 330 s), but the settled offset and dump_skew windows added more. Longer steps in the startup testbench's 1 ms ramp saved about 5 minutes of one core a corner in that run, but stopped it at ss_cold, and were taken back (design note on the startup testbench's final state). A modulator run of 32 cycles takes 13 to 14 minutes in CI. The modulator's time-out is 40 minutes and the trim's 80.
 ## Files
 
 | Path | Content |

@@ -15,3 +15,7 @@ The testbench now prints the final state and rows of the project's own hold it, 
 | fb2_v, FB2 level | 0.5 V, 0.49 to 0.51 V | 0.5022 | 0.2826 |
 
 The core current is PTAT over a resistor, so its range spans 0.70 uA at ss_cold and 1.35 uA at ff_hot, and I_REF follows the rppd corners (4.45 uA at ss_cold, 5.29 uA at ff_hot), all from startup testbench runs with the 1 us ramp.
+
+## Longer steps in the 1 ms ramp
+
+To shorten CI, the 1 ms ramp was run with a step limit of a thousandth of the ramp and a time point forced every 20 ns after it, which took 57 s instead of 268 s at tt. In the CI run of e215a25 the run at ss_cold stopped at 0.68 ms with a timestep too small on the node vref, inside the ramp, so the bias_startup row and every row above had no figure there. The testbench is back at the 20 ns step limit through the whole run. The startup testbench at tt, ss_cold and ff_hot with both ramps then met every row (settle_us at most 4.71 us, unit ratio 0.849 to 0.859, line error at most 1.65%), with `signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`.
