@@ -2,18 +2,22 @@ Essora front-end offset
 
 * An offset of 60 uV moves only about 7.5 fC per cycle while FB1 moves
 * picocoulombs every half, so this bench tightens the tolerances.
-.options reltol=1e-5 chgtol=1e-16
+.options reltol=1e-5 chgtol=1e-16 klu
 
-.include ../circuits/bias.spice
-.include ../circuits/gm.spice
-.include ../circuits/demod.spice
-.include ../circuits/hold.spice
-.include ../circuits/integrator.spice
+.include ../circuits/essora.spice
 
-.param vcm_in=0 vos_test=0 vcal=1m tcal=12u tback=16u
+* window after a whole number of 4 us pattern periods
+* From zero the transconductor's output common mode is still 100 mV low at 4 us
+* at tt, and the virtual grounds move 8 mV from 8 to 12 us.
+.param vcm_in=0 vos_test=0 vcal=1m settle=12u
+.param tcal={settle + 4u} tback={settle + 8u}
+.param code=32 vref=0.5 rvref=50
 
-* supply
+* supply and reference
 vsupply vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref {rvref}
+cref vref 0 100n
 
 * shunt source, 100 ohm into each pin
 * The 100 nF across the pins is left out because its 20 us time constant would
@@ -24,94 +28,157 @@ vinn shunt_n 0 {vcm_in}
 rinp shunt_p inp 100
 rinn shunt_n inn 100
 
-* chopper phases
-vp1 p1_d 0 pulse(0 {vdd} 5n 1n 1n 489n 1u)
-rp1 p1_d p1 200
-vp1n p1n_d 0 pulse({vdd} 0 5n 1n 1n 489n 1u)
-rp1n p1n_d p1n 200
-vp2 p2_d 0 pulse(0 {vdd} 505n 1n 1n 489n 1u)
-rp2 p2_d p2 200
-vp2n p2n_d 0 pulse({vdd} 0 505n 1n 1n 489n 1u)
-rp2n p2n_d p2n 200
-vp1e p1e_d 0 pulse(0 {vdd} 5n 1n 1n 479n 1u)
-rp1e p1e_d p1e 200
-vp2e p2e_d 0 pulse(0 {vdd} 505n 1n 1n 479n 1u)
-rp2e p2e_d p2e 200
-vp1en p1en_d 0 pulse({vdd} 0 5n 1n 1n 479n 1u)
-rp1en p1en_d p1en 200
-vp2en p2en_d 0 pulse({vdd} 0 505n 1n 1n 479n 1u)
-rp2en p2en_d p2en 200
+* clock phases through 200 ohm with 1 ns edges
+vph1 ph1_src 0 pulse(0 {vdd} 5n 1n 1n 489n 1u)
+vph2 ph2_src 0 pulse(0 {vdd} 505n 1n 1n 489n 1u)
+vph1e ph1e_src 0 pulse(0 {vdd} 5n 1n 1n 479n 1u)
+vph2e ph2e_src 0 pulse(0 {vdd} 505n 1n 1n 479n 1u)
+vda da_src 0 pulse(0 {vdd} 10n 1n 1n 479n 1u)
+vdb db_src 0 pulse(0 {vdd} 510n 1n 1n 479n 1u)
+vdu du_src 0 pulse(0 {vdd} 490n 1n 1n 19n 500n)
+vrz rz_src 0 pulse(0 {vdd} 50n 1n 1n 399n 500n)
+vlat lat_src 0 pulse(0 {vdd} 998n 1n 1n 29n 1u)
+rph1 ph1_src ph1 200
+rph2 ph2_src ph2 200
+rph1e ph1e_src ph1e 200
+rph2e ph2e_src ph2e 200
+rda da_src da 200
+rdb db_src db 200
+rdu du_src du 200
+rrz rz_src rz 200
+rlat lat_src lat 200
 
-* demodulator paths and dump
-vsa sa_d 0 pulse(0 {vdd} 10n 1n 1n 479n 1u)
-rsa sa_d sa 200
-vsan san_d 0 pulse({vdd} 0 10n 1n 1n 479n 1u)
-rsan san_d san 200
-vsb sb_d 0 pulse(0 {vdd} 510n 1n 1n 479n 1u)
-rsb sb_d sb 200
-vsbn sbn_d 0 pulse({vdd} 0 510n 1n 1n 479n 1u)
-rsbn sbn_d sbn 200
-vsu su_d 0 pulse(0 {vdd} 490n 1n 1n 19n 500n)
-rsu su_d su 200
-vsun sun_d 0 pulse({vdd} 0 490n 1n 1n 19n 500n)
-rsun sun_d sun 200
+* decisions D = 1, 0, 0, 1 repeated, in place of the comparator's output
+* D changes 1 ns after the strobe rises, where the comparator decides. With D high,
+* unit B joins fp in the PH1 window and unit A joins fn in the PH2 window, and with
+* D low the two swap. This order brings the state back to its start every two
+* cycles with a mean of zero, so the leak of the hold capacitors adds no slope.
+vd d_src 0 pulse({vdd} 0 999n 1n 1n 1999n 4u)
+rd d_src d 200
 
-* FB1 steering with D = 1, 0, 0, 1 repeated
-* With D high, unit B joins fp in the PH1 window and unit A joins fn in the PH2
-* window, and with D low the two swap. This order brings the state back to its
-* start every two cycles with a mean of zero, so the leak of the hold
-* capacitors adds no slope.
-vfbp fbp_d 0 pwl(0 0 50n 0 51n {vdd} 450n {vdd} 451n 0 1550n 0 1551n {vdd} 1950n {vdd} 1951n 0
-+ 2550n 0 2551n {vdd} 2950n {vdd} 2951n 0 3050n 0 3051n {vdd} 3450n {vdd} 3451n 0 4u 0) r=0
-rfbp fbp_d fbp 200
-vfbn fbn_d 0 pwl(0 {vdd} 50n {vdd} 51n 0 450n 0 451n {vdd} 1550n {vdd} 1551n 0 1950n 0 1951n {vdd}
-+ 2550n {vdd} 2551n 0 2950n 0 2951n {vdd} 3050n {vdd} 3051n 0 3450n 0 3451n {vdd} 4u {vdd}) r=0
-rfbn fbn_d fbn 200
-vfan fan_d 0 pwl(0 0 550n 0 551n {vdd} 950n {vdd} 951n 0 1050n 0 1051n {vdd} 1450n {vdd} 1451n 0
-+ 2050n 0 2051n {vdd} 2450n {vdd} 2451n 0 3550n 0 3551n {vdd} 3950n {vdd} 3951n 0 4u 0) r=0
-rfan fan_d fan 200
-vfap fap_d 0 pwl(0 {vdd} 550n {vdd} 551n 0 950n 0 951n {vdd} 1050n {vdd} 1051n 0 1450n 0 1451n {vdd}
-+ 2050n {vdd} 2051n 0 2450n 0 2451n {vdd} 3550n {vdd} 3551n 0 3950n 0 3951n {vdd} 4u {vdd}) r=0
-rfap fap_d fap 200
+* trim code from pins
+vt0 t0_src 0 {vdd * (code - 2 * floor(code / 2))}
+vt1 t1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt4 t4_src 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt5 t5_src 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+rt0 t0_src trim0 200
+rt1 t1_src trim1 200
+rt2 t2_src trim2 200
+rt3 t3_src trim3 200
+rt4 t4_src trim4 200
+rt5 t5_src trim5 200
 
-* bias, and the FB1 gate from a bench diode of two units, as in the reference
-* The reference loop is left out: its error scales the FB1 charge of both units alike,
-* which moves the gain and not the offset, and its tap mux would take most of the run time.
+* bias lines and reference
 xbias vdd 0 igm_p igm_n iota_p iota_n iref_n vcm bias
-ifb1 vdd vfb1 8.26u
-xmfb1a vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
-xmfb1b vfb1 vfb1 0 0 sg13_lv_nmos w=140u l=35u ng=4 as=37.1p ad=26.6p ps=212.12u pd=141.52u
-xmrefn iref_n iref_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmotap iota_p iota_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmotan iota_n iota_n 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreference vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 iref_n vfb1 vfb2 reference
 
-* front end
+* first integrator
 xgm vdd 0 inp inn outp outn p1 p1n p2 p2n fap fan fbp fbn igm_p igm_n vfb1 vcm gm
 xdemod vdd 0 outp outn hap han hbp hbn sa san sb sbn su sun demod
 xhold hap han hbp hbn 0 hold
 
-* integrator sampling load
-* The second integrator's own sampling network loads the hold capacitors, with
-* its virtual grounds held by a bench source in place of the OTA.
-vvirtual vg 0 {vdd / 2}
-xsampling vdd 0 hap han hbp hbn vcm p1 p1n p2 p2n p1e p1en p2e p2en vg vg integrator_sampling
+* second integrator
+xintegrator vdd 0 hap han hbp hbn vfb2 vcm fd fdn p1 p1n p2 p2n p1e p1en p2e p2en vgp vgn op on integrator
+xota vdd 0 vgp vgn op on vcm p1 p1n p2 p2n iota_p iota_n ota
+
+* comparator as the load of the integrator outputs, its decision left open
+xcomparator vdd 0 op on l ln q qn comparator
+
+* switch drivers
+xlogic vdd 0 ph1 ph2 ph1e ph2e da db du rz lat d
++ p1 p1n p2 p2n p1e p1en p2e p2en sa san sb sbn su sun l ln fap fan fbp fbn fd fdn bs logic
+
+* start from zero as the modulator testbench does, with VREF charged
+* No operating point of this netlist could be found, with or without a nodeset
+* from a settled run, so the checks below show that every storage node has
+* settled before the window.
+.ic v(vref)={vref}
+.csparam settle={settle} supply={vdd}
 
 .control
 set num_threads=1
-save v(hap) v(han) v(hbp) v(hbn)
+save v(hap) v(han) v(hbp) v(hbn) v(outp) v(outn) v(op) v(on) v(vgp) v(vgn) v(vfb1) v(bs) v(xlogic.dump)
 
-* run three pattern periods at zero input, one at +1 mV and one more at zero
-* The FB1 pattern repeats every 4 us, so the sum is sampled once a period, inside
-* the dump window. The first two periods are left out. At ss_cold the output
-* common mode still rises by about 50 mV from power-up during the second one,
-* and the mismatch of the current sources turns that into a slope worth up to
-* 290 uV.
-tran 1n 20.01u 0 10n
+let tstop = settle + 12.01u
+tran 1n $&tstop 0 10n uic
 let sum = v(hap) - v(han) + v(hbp) - v(hbn)
-meas tran start find sum at=8u
-meas tran calibrate find sum at=12u
-meas tran finish find sum at=16u
-meas tran after find sum at=20u
+let cm_gm = (v(outp) + v(outn))/2
+let cm_hold = (v(hap) + v(han) + v(hbp) + v(hbn))/4
+let cm_ota = (v(op) + v(on))/2
+let cm_vg = (v(vgp) + v(vgn))/2
+let out_ota = v(op) - v(on)
+
+* compare the storage nodes one pattern period before the window
+* Each is read in the dump window, where the pattern repeats exactly. The output
+* common mode of the transconductor turns into offset through the mismatch of its
+* current sources, about 6.5 uV for each millivolt it moves, so it and the hold
+* capacitors must hold to a millivolt or two. The second integrator reaches the
+* hold capacitors only through its virtual grounds, which are checked more loosely.
+let before = settle - 4u
+let unsettled = 0
+meas tran gm_early find cm_gm at=$&before
+meas tran gm_late find cm_gm at=$&settle
+meas tran hold_early find cm_hold at=$&before
+meas tran hold_late find cm_hold at=$&settle
+meas tran ota_early find cm_ota at=$&before
+meas tran ota_late find cm_ota at=$&settle
+meas tran vg_early find cm_vg at=$&before
+meas tran vg_late find cm_vg at=$&settle
+meas tran fb1_early find v(vfb1) at=$&before
+meas tran fb1_late find v(vfb1) at=$&settle
+let gm_drift = 1000*(gm_late - gm_early)
+let hold_drift = 1000*(hold_late - hold_early)
+let ota_drift = 1000*(ota_late - ota_early)
+let vg_drift = 1000*(vg_late - vg_early)
+let fb1_drift = 1000*(fb1_late - fb1_early)
+echo "settle: common modes moved $&gm_drift mV (transconductor), $&hold_drift mV (hold), $&ota_drift mV (OTA output), $&vg_drift mV (virtual grounds), VFB1 $&fb1_drift mV"
+if abs(gm_late - gm_early) > 1e-3 | abs(hold_late - hold_early) > 2e-3
+  echo "settle: the first integrator's common mode has not settled"
+  let unsettled = unsettled + 1
+end
+if abs(ota_late - ota_early) > 10e-3 | abs(vg_late - vg_early) > 10e-3
+  echo "settle: the second integrator's common mode has not settled"
+  let unsettled = unsettled + 1
+end
+if abs(fb1_late - fb1_early) > 0.1e-3
+  echo "settle: VFB1 has not settled"
+  let unsettled = unsettled + 1
+end
+
+* keep the open second integrator inside its range through the window
+* With D fixed the second integrator integrates the hold state without feedback.
+let t_end = settle + 12u
+meas tran ota_start find out_ota at=$&settle
+meas tran ota_end find out_ota at=$&t_end
+echo "settle: integrator output $&ota_start V at the start of the window and $&ota_end V at its end"
+if abs(ota_start) > 0.3 | abs(ota_end) > 0.3
+  echo "settle: the integrator output leaves its range"
+  let unsettled = unsettled + 1
+end
+
+* check the dump latch and the BS flip-flop by their states before the window
+let dump_off = settle - 0.3u
+let bs_low = settle - 1.1u
+let bs_high = settle - 0.1u
+meas tran dump_idle find v(xlogic.dump) at=$&dump_off
+meas tran dump_on find v(xlogic.dump) at=$&settle
+meas tran bs_zero find v(bs) at=$&bs_low
+meas tran bs_one find v(bs) at=$&bs_high
+echo "settle: dump latch $&dump_idle V then $&dump_on V, BS $&bs_zero V then $&bs_one V"
+if dump_idle > 0.1*supply | dump_on < 0.9*supply | bs_zero > 0.1*supply | bs_one < 0.9*supply
+  let unsettled = unsettled + 1
+end
+
+* read the state once a pattern period
+let t_calibrate = settle + 4u
+let t_finish = settle + 8u
+let t_after = settle + 12u
+meas tran start find sum at=$&settle
+meas tran calibrate find sum at=$&t_calibrate
+meas tran finish find sum at=$&t_finish
+meas tran after find sum at=$&t_after
 
 * remove the leak of the state from the slopes
 * The hold capacitors leak in proportion to the state, so a slope read at a
@@ -131,6 +198,11 @@ let slope_zero = slope_first + leak*state_first
 let slope_step = finish - calibrate + leak*(calibrate + finish)/2
 echo "state slope $&slope_zero V at zero input and $&slope_step V at +1 mV per period, leak $&leak per period"
 let vos_uv = 1000*slope_zero/(slope_step - slope_zero)
+if unsettled > 0
+  echo "offset: $&unsettled storage node checks found the circuit unsettled before the window, so no figure"
+  quit 1
+end
 echo "vos_uv = $&vos_uv"
+rusage time tranpoints
 .endc
 .end

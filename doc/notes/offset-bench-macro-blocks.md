@@ -1,0 +1,19 @@
+# Offset testbench built from the macro's own blocks
+
+The offset testbench had fed the FB1 gate from an ideal 8.26 uA source into a copy of the reference's diode, driven the switches from ideal complementary sources and held the second integrator's virtual grounds with an ideal source. It now contains the bias, the reference at code 32 with its trim pins tied through 200 ohm, the transconductor, demodulator, hold capacitors, the second integrator with its OTA and the logic, wired as in the top level. The logic is driven on its clock pins with the phase timing of the modulator testbench, and VREF comes from 0.5 V through 50 ohm with 100 nF, as there. The comparator is instantiated as the load of the integrator outputs, clocked by the logic, with its decision left open. The bench drives the comparator's output node (the logic's D input) through 200 ohm with D = 1, 0, 0, 1, changing 1 ns after the strobe rises, so the FB1 steering and FD come out of the logic.
+
+## Start
+
+An operating point of the whole testbench could not be found. Gmin and source stepping both failed, and the transient operating point stopped with a timestep too small. With the dump latch given an initial state, and again with a .nodeset on every node from the state of an 8 us run, the operating point ended in NaN at tt. The testbench therefore starts from zero with uic, as the modulator testbench does, with VREF charged.
+
+Before the window the testbench compares the common modes of the transconductor output, the hold capacitors, the OTA output and the virtual grounds, and VFB1, one pattern period apart. It also checks the states of the dump latch and the BS flip-flop, and that the open second integrator stays within 0.3 V of zero through the window. A run that fails any check stops with an error and prints no figure. The limits are 1 mV for the transconductor (about 6.5 uV of offset for each millivolt, from the note on the offset outliers at ss_cold), 2 mV for the hold capacitors, 10 mV for the second integrator and 0.1 mV for VFB1.
+
+At tt the start from zero left the transconductor's output common mode 103 mV low at 4 us. It came within 0.5 mV of its final value by 8 us, but the virtual grounds still moved 8 mV in the period from 8 to 12 us. The window therefore now starts at 12 us, and a run is 24 us long.
+
+## Read-back
+
+With the window at 8 us (a 20 us run, before the checks were added), the testbench read -2.43 uV at tt with no mismatch and 47.6 uV with 50 uV added at the input, a read-back of 50.0 uV. The bench with the ideal stand-ins had read -2.3 uV at tt with no mismatch.
+
+## Run time
+
+One run of 20 us took 38.2 minutes at tt on one core (36.8 minutes with the 50 uV input), against about 2.7 minutes for the testbench with the stand-ins. A profile of the first 2 us gave 2715 circuit equations, 10042 accepted and 2924 rejected time points and 38609 iterations in 222 s, of which 196 s went into loading the device models. The cost is in the number of devices and in the time points that the logic's and comparator's fast edges force at a relative tolerance of 1e-5.
