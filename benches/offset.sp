@@ -1,8 +1,10 @@
 Essora front-end offset
 
 * An offset of 60 uV moves only about 7.5 fC per cycle while FB1 moves
-* picocoulombs every half, so this bench tightens the tolerances.
-.options reltol=1e-5 chgtol=1e-16 klu
+* picocoulombs every half, so this bench tightens the charge tolerance. A relative
+* tolerance of 1e-5 read the same offset and read-back within 0.02 uV at tt and
+* took 2.5 times as long.
+.options reltol=1e-4 chgtol=1e-16 klu
 
 .include ../circuits/essora.spice
 

@@ -12,8 +12,10 @@ At tt the start from zero left the transconductor's output common mode 103 mV lo
 
 ## Read-back
 
-With the window at 8 us (a 20 us run, before the checks were added), the testbench read -2.43 uV at tt with no mismatch and 47.6 uV with 50 uV added at the input, a read-back of 50.0 uV. The bench with the ideal stand-ins had read -2.3 uV at tt with no mismatch.
+With the window at 8 us (a 20 us run, before the checks were added), the testbench read -2.43 uV at tt with no mismatch and 47.60 uV with 50 uV added at the input (vos_test), a read-back of 50.03 uV. The bench with the ideal stand-ins had read -2.3 uV at tt with no mismatch. With the relative tolerance eased from 1e-5 to 1e-4 the same two runs read -2.41 and 47.64 uV, a read-back of 50.05 uV, so the testbench now runs at 1e-4 with the charge tolerance kept at 1e-16. This differs from the earlier testbench, where 1e-4 read -447 uV, and so far it rests on these two runs at tt alone.
 
 ## Run time
 
-One run of 20 us took 38.2 minutes at tt on one core (36.8 minutes with the 50 uV input), against about 2.7 minutes for the testbench with the stand-ins. A profile of the first 2 us gave 2715 circuit equations, 10042 accepted and 2924 rejected time points and 38609 iterations in 222 s, of which 196 s went into loading the device models. The cost is in the number of devices and in the time points that the logic's and comparator's fast edges force at a relative tolerance of 1e-5.
+One run of 20 us took 38.2 minutes at tt on one core at a relative tolerance of 1e-5 (36.8 minutes with the 50 uV input), against about 160 s for the testbench with the stand-ins. At 1e-4 the same runs took 15.3 minutes. A profile of the first 2 us at 1e-5 gave 2715 circuit equations, 10042 accepted and 2924 rejected time points and 38609 iterations in 222 s, of which 196 s went into loading the device models. The cost is in the number of devices and in the time points that the fast edges of the logic and the comparator force.
+
+These runs were made with ngspice on the decks that `signoff sim signoff/essora.toml offset --corner tt --samples 0` writes, because the sign-off tool stops a run after 30 minutes.

@@ -8,4 +8,4 @@ The row still took about 28 minutes of the 8-core CI run, ahead of the trim, so 
 
 The row was still the longest part of the CI run before the trim could start, so a 12 us testbench was tried that took the zero-input slope over the second period alone. On mismatch sample 1 at tt it read -6.18 uV against -6.52 uV, with a read-back of 50.58 uV, in 76 s against 113 s. At ss_cold, however, the output common mode of the transconductor is still rising from power-up in the second period, and sample 11 read 292 uV (see the note on the offset outliers at ss_cold). The testbench therefore runs 16 us again and takes the zero-input slope from 8 to 12 us. Easing reltol from 1e-5 to 1e-4 halved the time but read -447 uV on sample 1 at tt, so the tight tolerance stays.
 
-With the stand-ins replaced by the macro's own reference, logic and OTA, a 20 us run took 38 minutes at tt on one core, and the window had to move to 12 us, so the row no longer fits CI. The profile and the attempts to shorten it are in the note on the offset testbench built from the macro's own blocks.
+With the stand-ins replaced by the macro's own reference, logic and OTA, a 20 us run took 38 minutes at tt on one core, or 15 minutes with the relative tolerance eased to 1e-4, which read the same offset there. The window also had to move to 12 us, so the row no longer fits CI. The profile and the attempts to shorten it are in the note on the offset testbench built from the macro's own blocks.
