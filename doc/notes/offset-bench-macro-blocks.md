@@ -19,3 +19,7 @@ With the window at 8 us (a 20 us run, before the checks were added), the testben
 One run of 20 us took 38.2 minutes at tt on one core at a relative tolerance of 1e-5 (36.8 minutes with the 50 uV input), against about 160 s for the testbench with the stand-ins. At 1e-4 the same runs took 15.3 minutes. A profile of the first 2 us at 1e-5 gave 2715 circuit equations, 10042 accepted and 2924 rejected time points and 38609 iterations in 222 s, of which 196 s went into loading the device models. The cost is in the number of devices and in the time points that the fast edges of the logic and the comparator force.
 
 These runs were made with ngspice on the decks that `signoff sim signoff/essora.toml offset --corner tt --samples 0` writes, because the sign-off tool stops a run after 30 minutes.
+
+## Runs of the final testbench
+
+`signoff sim signoff/essora.toml offset --corner tt --samples 0` (24 us, window at 12 us, tolerance 1e-4) passed every check and read -2.45 uV in 22.5 minutes. The transconductor's common mode moved 0.46 mV and the virtual grounds 7.9 mV in the period before the window. The same run at ss_cold failed its check in 23.7 minutes, because the transconductor's output common mode still rose 13.5 mV and the hold capacitors' 12.3 mV from 8 to 12 us. With the settling time constant of about 2 us found before at ss_cold, a window at 20 us is needed there, which makes a 32 us run that would pass the sign-off tool's 30-minute limit. Neither this nor the mismatch runs have been made yet.
