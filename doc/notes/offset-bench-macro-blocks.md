@@ -22,4 +22,4 @@ These runs were made with ngspice on the decks that `signoff sim signoff/essora.
 
 ## Runs of the final testbench
 
-`signoff sim signoff/essora.toml offset --corner tt --samples 0` (24 us, window at 12 us, tolerance 1e-4) passed every check and read -2.45 uV in 22.5 minutes. The transconductor's common mode moved 0.46 mV and the virtual grounds 7.9 mV in the period before the window. The same run at ss_cold failed its check in 23.7 minutes, because the transconductor's output common mode still rose 13.5 mV and the hold capacitors' 12.3 mV from 8 to 12 us. With the settling time constant of about 2 us found before at ss_cold, a window at 20 us is needed there, which makes a 32 us run that would pass the sign-off tool's 30-minute limit. Neither this nor the mismatch runs have been made yet.
+`signoff sim signoff/essora.toml offset --corner tt --samples 0` (24 us, window at 12 us, tolerance 1e-4) passed every check and read -2.45 uV in 22.5 minutes. The transconductor's common mode moved 0.46 mV and the virtual grounds 7.9 mV in the period before the window. The same run at ss_cold failed its check in 23.7 minutes, because the transconductor's output common mode still rose 13.5 mV and the hold capacitors' 12.3 mV from 8 to 12 us. With the settling time constant of about 2 us found before at ss_cold, a window at 20 us is needed there, which makes a 32 us run, likely beyond the sign-off tool's 30-minute limit. Neither this nor the mismatch runs have been made yet.
