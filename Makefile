@@ -4,7 +4,7 @@ CONFIG := signoff/essora.toml
 PYTHON ?= python3
 OUT := build/signoff/essora
 
-.PHONY: all deps test loop modulator modulator-full-scale trim bench crossed crossed-table signoff lock cases clean review-injection review-swing review-vref
+.PHONY: all deps test loop modulator modulator-full-scale modulator-full-scale-ff trim bench crossed crossed-table signoff lock cases clean review-injection review-swing review-vref
 
 all: test
 
@@ -24,9 +24,14 @@ loop:
 modulator:
 	signoff sim $(CONFIG) modulator_typical --corner tt --at vshunt=-0.02,0.02 --out build/modulator
 
-# run the whole modulator at -40 mV with the shunt's low end at 20 mV
+# run the whole modulator at +40 mV and -40 mV with the shunt's low end at 20 mV
+# The low end stays at 20 mV so that -40 mV puts INP at -20 mV, the bottom of the input range.
 modulator-full-scale:
-	signoff sim $(CONFIG) modulator_typical --corner tt --at vshunt=-0.04 --at vground=0.02 --out build/review/full-scale
+	signoff sim $(CONFIG) modulator_typical -j 2 --corner tt --at vshunt=-0.04,0.04 --at vground=0.02 --out build/review/full-scale
+
+# the same at ff_hot with 1.14 V, where the front end has the least headroom
+modulator-full-scale-ff:
+	signoff sim $(CONFIG) modulator_typical -j 2 --corner ff_hot --at vdd=1.14 --at vshunt=-0.04,0.04 --at vground=0.02 --out build/review/full-scale-ff
 
 # run the trim procedure at the typical corner
 trim:

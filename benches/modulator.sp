@@ -93,6 +93,13 @@ xdut vdd 0 inp inn vref ph1 ph2 ph1e ph2e da db du rz lat trim0 trim1 trim2 trim
 xload bs_load bs vdd 0 sg13g2_buf_1
 
 .save v(bs) i(vdd) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn) v(xdut.op) v(xdut.on)
+
+* output stack of the transconductor, for its least margin over the window
+.save v(vdd) v(xdut.outp) v(xdut.outn) v(xdut.xgm.xcore.tp) v(xdut.xgm.xcore.tn)
++ v(xdut.xgm.xcore.fp) v(xdut.xgm.xcore.fn)
++ @n.xdut.xgm.xcore.xmupf.nsg13_lv_pmos[vdss] @n.xdut.xgm.xcore.xmunf.nsg13_lv_pmos[vdss]
++ @n.xdut.xgm.xcore.xmkp.nsg13_lv_pmos[vdss] @n.xdut.xgm.xcore.xmkn.nsg13_lv_pmos[vdss]
++ @n.xdut.xgm.xcore.xmnp.nsg13_lv_nmos[vdss] @n.xdut.xgm.xcore.xmnn.nsg13_lv_nmos[vdss]
 * The bench powers up with every node at zero, which also exercises the bias start-up,
 * because the floating hold capacitors leave no operating point to find. Keep Gear
 * integration: trapezoidal steps flipped the master latch of the BS flip-flop. The
@@ -120,6 +127,15 @@ xload bs_load bs vdd 0 sg13g2_buf_1
 run
 wrdata bits.txt v(bs)
 wrdata states.txt v(xdut.hap)-v(xdut.han) v(xdut.hbp)-v(xdut.hbn) v(xdut.op)-v(xdut.on)
+
+* write each output-stack device's drain-source voltage over vdss
+let top_p = v(vdd) - v(xdut.xgm.xcore.tp) - @n.xdut.xgm.xcore.xmupf.nsg13_lv_pmos[vdss]
+let top_n = v(vdd) - v(xdut.xgm.xcore.tn) - @n.xdut.xgm.xcore.xmunf.nsg13_lv_pmos[vdss]
+let pcascode_p = v(xdut.xgm.xcore.tp) - v(xdut.outp) - @n.xdut.xgm.xcore.xmkp.nsg13_lv_pmos[vdss]
+let pcascode_n = v(xdut.xgm.xcore.tn) - v(xdut.outn) - @n.xdut.xgm.xcore.xmkn.nsg13_lv_pmos[vdss]
+let ncascode_p = v(xdut.outp) - v(xdut.xgm.xcore.fp) - @n.xdut.xgm.xcore.xmnp.nsg13_lv_nmos[vdss]
+let ncascode_n = v(xdut.outn) - v(xdut.xgm.xcore.fn) - @n.xdut.xgm.xcore.xmnn.nsg13_lv_nmos[vdss]
+wrdata margins.txt top_p top_n pcascode_p pcascode_n ncascode_p ncascode_n
 
 * stop here, or batch mode runs the transient a second time
 quit

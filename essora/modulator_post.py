@@ -1,4 +1,4 @@
-"""Figures of a modulator bench run: the balanced mean, a sinc3 word and the peak swings"""
+"""Figures of a modulator bench run"""
 
 import os
 import sys
@@ -10,6 +10,7 @@ from .measure import (MeasureError, balance_mean, gain_error_pct, read_values, r
                       sinc3_mean)
 
 STEADY = 0.2e-6
+STACK = ("top", "pcascode", "ncascode")
 
 
 def window_bits(folder, vdd):
@@ -75,6 +76,32 @@ def peak_swings(folder):
     return float(hold), float(ota)
 
 
+def stack_margins(folder):
+    """Least drain-source voltage over vdss of each output-stack group over the bench's window, in volts.
+
+    margins.txt holds, as time and value pairs, the top sources, the PMOS cascodes and the NMOS cascodes
+    of both sides, in that order.
+    """
+    values = read_values((folder / "run.log").read_text(errors="replace"), ["window_start_us", "window_bits"])
+    try:
+        table = np.loadtxt(folder / "margins.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"stack margins of {folder} can't be read: {error}") from None
+    if table.shape[1] != 4 * len(STACK):
+        raise MeasureError(f"stack margins of {folder} hold {table.shape[1]} columns, {4 * len(STACK)} expected")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"stack margins of {folder} hold a value that is not a number")
+
+    # keep the measured window only
+    start = (values["window_start_us"] - 1) * 1e-6
+    end = start + values["window_bits"] * 1e-6
+    if table[0, 0] > start or table[-1, 0] < end:
+        raise MeasureError(f"stack margins of {folder} do not cover {start:.4g} s to {end:.4g} s")
+    inside = (table[:, 0] >= start) & (table[:, 0] <= end)
+    least = table[inside][:, 1::2].min(axis=0)
+    return {group: float(min(least[2 * index], least[2 * index + 1])) for index, group in enumerate(STACK)}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -88,6 +115,10 @@ def main():
     hold, ota = peak_swings(folder)
     print(f"hold_swing_v = {hold:.4f}")
     print(f"ota_swing_v = {ota:.4f}")
+    margins = stack_margins(folder)
+    for group, margin in margins.items():
+        print(f"{group}_margin_mv = {margin * 1e3:.1f}")
+    print(f"stack_margin_mv = {min(margins.values()) * 1e3:.1f}")
     return 0
 
 

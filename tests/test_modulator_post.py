@@ -10,7 +10,8 @@ from essora import modulator_post
 from essora.measure import MeasureError, gain_error_pct, read_values, sinc3_mean
 
 CASES = Path(__file__).resolve().parent / "cases"
-FIGURES = ["mean", "gain_error_pct", "sinc3_word_error_pct", "hold_swing_v", "ota_swing_v"]
+FIGURES = ["mean", "gain_error_pct", "sinc3_word_error_pct", "hold_swing_v", "ota_swing_v", "top_margin_mv",
+           "pcascode_margin_mv", "ncascode_margin_mv", "stack_margin_mv"]
 
 
 def test_known_run_reads_back(tmp_path):
@@ -71,6 +72,18 @@ def test_states_with_a_column_missing_fail(tmp_path):
         modulator_post.peak_swings(tmp_path)
 
 
+def _write_margins(folder, time, start, cycles, dips=(0.061, 0.072, 0.043, 0.038, 0.052, 0.047)):
+    """margins.txt with each column at 0.2 V but for one dip inside the window and a deeper one before it."""
+    columns = []
+    for index, dip in enumerate(dips):
+        margin = np.full(len(time), 0.2)
+        margin[np.argmin(np.abs(time - (start + 2 + index) * 1e-6))] = dip
+        margin[np.argmin(np.abs(time - (start - 3) * 1e-6))] = -0.3
+        columns += [time, margin]
+    (folder / "margins.txt").write_text("\n".join(" ".join(f"{x:.9e}" for x in row)
+                                                for row in np.column_stack(columns)) + "\n")
+
+
 def _write_loop_run(folder, mean=0.4, step=0.06, start=9, cycles=24, v_in=0.02):
     """A modulator run folder from a first-order loop with the bench's timing.
 
@@ -104,6 +117,7 @@ def _write_loop_run(folder, mean=0.4, step=0.06, start=9, cycles=24, v_in=0.02):
     bs = np.where(shown < 0, 0.0, np.where(np.array(decisions)[np.clip(shown, 0, total - 1)] > 0, 1.2, 0.0))
     (folder / "bits.txt").write_text("\n".join(f"{t:.9e} {v:.6e}" for t, v in zip(time, bs)) + "\n")
     (folder / "run.log").write_text(f"window_start_us = {start}\nwindow_bits = {cycles}\ninput_v = {v_in}\n")
+    _write_margins(folder, time, start, cycles)
     window = np.array(decisions[start - 1:start - 1 + cycles])
     settled = time >= (start - 1) * 1e-6
     hold_peak = max(np.abs(column_a[settled]).max(), np.abs(column_b[settled]).max())
@@ -148,6 +162,10 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["sinc3_word_error_pct"] == pytest.approx((word / (0.0201 / 0.05) - 1) * 100, abs=1e-3)
     assert printed["hold_swing_v"] == pytest.approx(hold_peak, abs=1e-4)
     assert printed["ota_swing_v"] == pytest.approx(0.31, abs=1e-4)
+    assert printed["top_margin_mv"] == pytest.approx(61.0)
+    assert printed["pcascode_margin_mv"] == pytest.approx(38.0)
+    assert printed["ncascode_margin_mv"] == pytest.approx(47.0)
+    assert printed["stack_margin_mv"] == pytest.approx(38.0)
 
 
 @pytest.mark.parametrize("v_in", [-0.02, 0.0])
@@ -157,3 +175,42 @@ def test_main_fails_when_the_mean_does_not_follow_the_input(tmp_path, monkeypatc
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError, match="does not track"):
         modulator_post.main()
+
+
+@pytest.mark.parametrize("dips, least", [((0.05, 0.09, 0.2, 0.2, 0.2, 0.2), {"top": 0.05}),
+                                         ((0.09, 0.05, 0.2, 0.2, 0.2, 0.2), {"top": 0.05}),
+                                         ((0.2, 0.2, 0.2, 0.2, -0.01, 0.03), {"ncascode": -0.01}),
+                                         ((0.2, 0.2, 0.2, 0.2, 0.03, -0.01), {"ncascode": -0.01})])
+def test_stack_margins_pick_the_worse_side(tmp_path, dips, least):
+    time = np.round(np.arange(0, 20.001, 0.01) * 1e-6, 12)
+    (tmp_path / "run.log").write_text("window_start_us = 5\nwindow_bits = 12\n")
+    _write_margins(tmp_path, time, 5, 12, dips)
+    margins = modulator_post.stack_margins(tmp_path)
+    print("margins read:", margins)
+    expected = {"top": 0.2, "pcascode": 0.2, "ncascode": 0.2} | least
+    assert margins == pytest.approx(expected)
+
+
+def test_stack_margins_that_are_missing_or_short_fail(tmp_path):
+    time = np.round(np.arange(0, 20.001, 0.01) * 1e-6, 12)
+    (tmp_path / "run.log").write_text("window_start_us = 5\nwindow_bits = 12\n")
+    with pytest.raises(MeasureError, match="can't be read"):
+        modulator_post.stack_margins(tmp_path)
+
+    # a record that ends inside the window
+    _write_margins(tmp_path, time[time < 10e-6], 5, 12)
+    with pytest.raises(MeasureError, match="cover"):
+        modulator_post.stack_margins(tmp_path)
+
+    # a column dropped, and a value that is not a number
+    rows = (tmp_path / "margins.txt").read_text().splitlines()
+    (tmp_path / "margins.txt").write_text("\n".join(" ".join(row.split()[:10]) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        modulator_post.stack_margins(tmp_path)
+    _write_margins(tmp_path, time, 5, 12)
+    (tmp_path / "margins.txt").write_text((tmp_path / "margins.txt").read_text().replace("2.000000000e-01", "nan", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        modulator_post.stack_margins(tmp_path)
+    (tmp_path / "margins.txt").write_text((tmp_path / "margins.txt").read_text().replace("nan", "0.2x", 1))
+    with pytest.raises(MeasureError, match="can't be read"):
+        modulator_post.stack_margins(tmp_path)
