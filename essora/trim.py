@@ -19,10 +19,9 @@ TEMPERATURES = (-40.0, 85.0)
 SETTLE = 8
 CYCLES = 24
 
-# shunt low end of the trim runs
-# The trim and the drift are taken with the low end at 50 mV, as in the first release. With the
-# low end at 10 mV the 85 C drift reads -2.38%, which stays open in signoff/pending.
-GROUND = 0.05
+# shunt low end, as in the modulator testbench
+# At 10 mV the -20 mV point brings the common mode to 0 V, where the hot gain is lowest.
+GROUND = 0.01
 
 
 def untrimmed(mean_plus, mean_minus, v_plus, v_minus, v_dac=V_DAC):
@@ -50,11 +49,52 @@ def pick_code(mean_here, mean_there, code_here, code_there, v_plus, v_dac=V_DAC)
     return int(np.clip(np.floor(wanted + 0.5), 0, CODE_MAX)), step
 
 
-def drift_pct(mean_room, means_other):
-    """Worst relative change of the mean from room temperature, in percent."""
-    if mean_room == 0:
-        raise ValueError("the room-temperature mean is zero")
-    return worst((mean / mean_room - 1) * 100 for mean in means_other)
+def _checked(means):
+    for key, mean in means.items():
+        if not isinstance(mean, (int, float)) or not np.isfinite(mean):
+            raise ValueError(f"the mean at {key} is {mean!r}, not a number")
+    return means
+
+
+def residual_parts(means_room):
+    """Gain error in percent at each shunt point, from {shunt voltage: mean} at room temperature."""
+    if not means_room:
+        raise ValueError("no room-temperature means")
+    return {v_in: gain_error_pct(mean, v_in) for v_in, mean in _checked(means_room).items()}
+
+
+def drift_parts(means_room, means_held):
+    """Relative change of the mean from room temperature in percent, for each held temperature and point.
+
+    means_room is {shunt voltage: mean} and means_held {temperature: {shunt voltage: mean}}. Every held
+    temperature must hold every point of the room runs, so that no sign drops out of the worst.
+    """
+    if not means_room or not means_held:
+        raise ValueError("the drift needs room-temperature and held means")
+    rooms = _checked(means_room)
+    if any(mean == 0 for mean in rooms.values()):
+        raise ValueError("a room-temperature mean is zero")
+    parts = {}
+    for temp, means in means_held.items():
+        if set(means) != set(rooms):
+            raise ValueError(f"the runs at {temp:g} C hold the points {sorted(means)}, not {sorted(rooms)}")
+        for v_in, mean in _checked(means).items():
+            parts[temp, v_in] = (mean / rooms[v_in] - 1) * 100
+    return parts
+
+
+def residual_pct(means_room):
+    """Worse gain error of the shunt points at room temperature, in percent."""
+    return worst(residual_parts(means_room).values())
+
+
+def drift_pct(means_room, means_held):
+    """Worst drift over the held temperatures and the shunt points, in percent."""
+    return worst(drift_parts(means_room, means_held).values())
+
+
+def _key(temp, v_in):
+    return f"t{temp:g}_{'plus' if v_in > 0 else 'minus'}"
 
 
 def simulate(folder, header, netlist, temp, vshunt, code, vdd):
@@ -91,14 +131,23 @@ def main():
     print(f"code_step_pct = {step / first['plus'] * 100:.4f}")
     print(f"code = {code}")
 
-    # check the code at room temperature and hold it at both ends
-    print(f"trim: code {code} at {room:g} C and at {TEMPERATURES[0]:g} C and {TEMPERATURES[1]:g} C", flush=True)
-    jobs = {"room": (room, v_plus, code)} | {f"t{temp:g}": (temp, v_plus, code) for temp in TEMPERATURES}
+    # check the code at room temperature and hold it at both ends, at both points
+    print(f"trim: code {code} at {room:g} C, {TEMPERATURES[0]:g} C and {TEMPERATURES[1]:g} C, "
+          f"{v_plus * 1e3:g} mV and {v_minus * 1e3:g} mV", flush=True)
+    jobs = {_key(temp, v_in): (temp, v_in, code) for temp in (room, *TEMPERATURES) for v_in in V_POINTS}
     second = stage(jobs, header, netlist, vdd, where)
-    print(f"residual_pct = {gain_error_pct(second['room'], v_plus):.4f}")
-    print(f"drift_cold_pct = {(second[f't{TEMPERATURES[0]:g}'] / second['room'] - 1) * 100:.4f}")
-    print(f"drift_hot_pct = {(second[f't{TEMPERATURES[1]:g}'] / second['room'] - 1) * 100:.4f}")
-    print(f"drift_pct = {drift_pct(second['room'], [second[f't{temp:g}'] for temp in TEMPERATURES]):.4f}")
+    means_room = {v_in: second[_key(room, v_in)] for v_in in V_POINTS}
+    means_held = {temp: {v_in: second[_key(temp, v_in)] for v_in in V_POINTS} for temp in TEMPERATURES}
+
+    # print each part, then the worst
+    residuals = residual_parts(means_room)
+    drifts = drift_parts(means_room, means_held)
+    for v_in, name in zip(V_POINTS, ("plus", "minus")):
+        print(f"residual_{name}_pct = {residuals[v_in]:.4f}")
+        for temp, end in zip(TEMPERATURES, ("cold", "hot")):
+            print(f"drift_{end}_{name}_pct = {drifts[temp, v_in]:.4f}")
+    print(f"residual_pct = {residual_pct(means_room):.4f}")
+    print(f"drift_pct = {drift_pct(means_room, means_held):.4f}")
     return 0
 
 

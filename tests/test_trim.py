@@ -60,8 +60,51 @@ def test_reversed_or_equal_points_fail():
         trim.untrimmed(0.4, 0.4, 0.02, 0.02)
 
 
-def test_drift_picks_the_worst_in_both_orders():
-    assert trim.drift_pct(0.4, [0.404, 0.394]) == pytest.approx(-1.5)
-    assert trim.drift_pct(0.4, [0.394, 0.404]) == pytest.approx(-1.5)
-    assert trim.drift_pct(0.4, [0.41, 0.398]) == pytest.approx(2.5)
-    assert trim.drift_pct(0.4, [0.398, 0.41]) == pytest.approx(2.5)
+def test_residual_parts_know_their_answer():
+    parts = trim.residual_parts({0.02: 0.402, -0.02: -0.3984})
+    assert parts == {0.02: pytest.approx(0.5), -0.02: pytest.approx(-0.4)}
+
+
+@pytest.mark.parametrize("means, worst", [({0.02: 0.402, -0.02: -0.3984}, 0.5),
+                                          ({-0.02: -0.3984, 0.02: 0.402}, 0.5),
+                                          ({0.02: 0.3988, -0.02: -0.4024}, 0.6),
+                                          ({-0.02: -0.4024, 0.02: 0.3988}, 0.6)])
+def test_residual_picks_the_worse_sign_in_both_orders(means, worst):
+    assert trim.residual_pct(means) == pytest.approx(worst)
+
+
+def test_drift_parts_know_their_answer():
+    parts = trim.drift_parts({0.02: 0.4, -0.02: -0.4}, {-40.0: {0.02: 0.404, -0.02: -0.398},
+                                                        85.0: {0.02: 0.394, -0.02: -0.41}})
+    assert parts == {(-40.0, 0.02): pytest.approx(1.0), (-40.0, -0.02): pytest.approx(-0.5),
+                     (85.0, 0.02): pytest.approx(-1.5), (85.0, -0.02): pytest.approx(2.5)}
+
+
+@pytest.mark.parametrize("cold, hot, worst", [({0.02: 0.404, -0.02: -0.398}, {0.02: 0.394, -0.02: -0.41}, 2.5),
+                                              ({0.02: 0.394, -0.02: -0.41}, {0.02: 0.404, -0.02: -0.398}, 2.5),
+                                              ({-0.02: -0.398, 0.02: 0.391}, {0.02: 0.404, -0.02: -0.405}, -2.25),
+                                              ({0.02: 0.404, -0.02: -0.405}, {-0.02: -0.398, 0.02: 0.391}, -2.25),
+                                              ({0.02: 0.409, -0.02: -0.4}, {0.02: 0.4, -0.02: -0.393}, 2.25),
+                                              ({0.02: 0.4, -0.02: -0.393}, {0.02: 0.409, -0.02: -0.4}, 2.25)])
+def test_drift_picks_the_worst_of_both_ends_and_signs_in_both_orders(cold, hot, worst):
+    room = {0.02: 0.4, -0.02: -0.4}
+    assert trim.drift_pct(room, {-40.0: cold, 85.0: hot}) == pytest.approx(worst)
+    assert trim.drift_pct(room, {85.0: hot, -40.0: cold}) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("means", [{}, {0.02: float("nan"), -0.02: -0.4}, {0.02: 0.4, -0.02: "0.4x"},
+                                   {0.02: None, -0.02: -0.4}])
+def test_residual_of_garbled_or_missing_means_fails(means):
+    with pytest.raises(ValueError):
+        trim.residual_pct(means)
+
+
+@pytest.mark.parametrize("room, held", [({0.02: 0.4, -0.02: -0.4}, {-40.0: {0.02: 0.41}, 85.0: {0.02: 0.39, -0.02: -0.4}}),
+                                        ({0.02: 0.4, -0.02: -0.4}, {}),
+                                        ({}, {-40.0: {0.02: 0.41}}),
+                                        ({0.02: 0.4, -0.02: -0.4}, {-40.0: {0.02: 0.41, -0.02: float("inf")}}),
+                                        ({0.02: 0.4, -0.02: float("nan")}, {-40.0: {0.02: 0.41, -0.02: -0.4}}),
+                                        ({0.02: 0.4, -0.02: 0.0}, {-40.0: {0.02: 0.41, -0.02: -0.4}})])
+def test_drift_of_garbled_or_missing_means_fails(room, held):
+    with pytest.raises(ValueError):
+        trim.drift_pct(room, held)

@@ -124,7 +124,7 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 ### Trim
 
-`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.495% per code, but the FB1 units move by 0.467% (fb1_code development bench at tt, `make bench BENCH=fb1_code`), because the diode's drain level follows I_REF while the folding nodes stay where the front end holds them, and the gain moves by about 0.45% per code at tt (trim bench in the CI run of b721c71). The step is therefore measured rather than assumed (design note on the trim step).
+`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage runs that code at +20 mV and -20 mV at 27 C, -40 C and 85 C, six runs in parallel. The trimmed residual is the worse of the two signs' gain error at 27 C, and the gain drift is the worst change of the mean from 27 C over both temperatures and both signs, each against the run of its own sign. The procedure prints each part as well. Every run puts the shunt's low end at 10 mV, as the modulator testbench does, so that -20 mV brings the common mode to 0 V, where the gain falls most when hot. The R_REF taps move I_REF by 0.495% per code, but the FB1 units move by 0.467% (fb1_code development bench at tt, `make bench BENCH=fb1_code`), because the diode's drain level follows I_REF while the folding nodes stay where the front end holds them, and the gain moves by about 0.45% per code at tt (trim bench in the CI run of b721c71). The step is therefore measured rather than assumed (design note on the trim step).
 
 ### Simulation time
 
