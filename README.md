@@ -59,9 +59,10 @@ On a machine with the tools below, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current and the peak swings; it fails when a run stops or the loop does not track |
+| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current, the peak swings and the least output-stack margin; it fails when a run stops or the loop does not track |
 | `make test` | installs the Python packages and runs the unit tests and the loop model's bounds |
-| `make modulator-full-scale` | runs the whole modulator at typical at -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV |
+| `make modulator-full-scale` | runs the whole modulator at typical at +40 mV and -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV at -40 mV, and prints the gain error, the peak swings and the least output-stack margin |
+| `make modulator-full-scale-ff` | the same at ff_hot with a 1.14 V supply, where the front end has the least headroom |
 
 `.ci/run` runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make trim` runs the trim procedure, `make crossed` runs each block's shortest bench at the crossed corners (about 70 runs, three at a time, a few hours on this machine), and `make signoff` runs the whole sign-off.
 
@@ -130,7 +131,7 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 About 600 PSP transistors switch at 16 edges in every cycle. The modulator testbench forces time points 100 ps apart through every edge that flips a latch (LAT, the rise of PH2 and each edge of DU), because the kit's OSDI models have no voltage limiting and a step of 100 to 200 ps into a regeneration can stop a run with a timestep too small (see the design note on runs that stop at strobe edges). With Gear integration at reltol 1e-3 and KLU, a cycle then costs about 14 s of one core with the other cores busy.
 
-The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison.
+The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison, and the least margin over saturation (drain-source voltage over the PSP model's vdss) of the transconductor's top sources, PMOS cascodes and NMOS cascodes over the measured window, both sides together (top_margin_mv, pcascode_margin_mv, ncascode_margin_mv and their least, stack_margin_mv). It saves only those devices' nodes and vdss for this, so the run time does not change.
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
@@ -140,7 +141,7 @@ The CI run of e215a25 took 66.5 minutes on 8 cores of this machine, past the 30 
 | Path | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level essora.spice |
-| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp, fb1_code.sp and offset_macro.sp are development benches of the comparator's decision and offset, of the FB1 unit current against the trim code and of the offset with the macro's own blocks, which no row reads |
+| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp, fb1_code.sp, gm_drift.sp and offset_macro.sp are development benches of the comparator's decision and offset, of the FB1 unit current against the trim code, of the transconductor at the trim's input points over temperature and of the offset with the macro's own blocks, which no row reads |
 | essora/ | the bench scripts and the trim procedure |
 | scripts/injection.py | sets up the design-review run with offset current at the transconductor output (`make review-injection`) |
 | scripts/time_points.py | writes the forced time points of the modulator testbench from its list of windows |
