@@ -53,6 +53,19 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 
 The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
 
+### Full scale
+
+`make modulator-full-scale` and `make modulator-full-scale-ff` run the modulator testbench at +40 mV and -40 mV across the shunt with its low end at 20 mV, so that -40 mV puts INP at -20 mV. The runs below were made on the schematic of commit d485b2a, before the change of the output stack and the loop capacitors. Every run finished and tracked its input, but the NMOS output cascodes left saturation in all four, for 2 to 4% of the window at tt and about a third of it at ff_hot with 1.14 V (design note on the NMOS output cascodes at full scale).
+
+| Corner, supply | Shunt | Gain error (%) | Hold swing (V) | OTA swing (V) | Least stack margin (mV) | Supply current (uA) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | -40 mV | -0.56 | 0.249 | 0.239 | -47.8, NMOS cascodes | 127.0 |
+| tt, 1.2 V, 27 C | +40 mV | -0.45 | 0.249 | 0.253 | -48.4, NMOS cascodes | 127.0 |
+| ff_hot, 1.14 V, 85 C | -40 mV | -10.20 | 0.245 | 0.211 | -103.3, NMOS cascodes | 164.7 |
+| ff_hot, 1.14 V, 85 C | +40 mV | -4.40 | 0.268 | 0.251 | -117.1, NMOS cascodes | 164.7 |
+
+The least margins of the other groups were 32.2 mV (top sources) and 119.8 mV (PMOS cascodes) at tt, and 46.5 mV and 6.9 mV at ff_hot with 1.14 V.
+
 ## Quick start
 
 On a machine with the tools below, from a clone of this repository:
@@ -131,7 +144,7 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 About 600 PSP transistors switch at 16 edges in every cycle. The modulator testbench forces time points 100 ps apart through every edge that flips a latch (LAT, the rise of PH2 and each edge of DU), because the kit's OSDI models have no voltage limiting and a step of 100 to 200 ps into a regeneration can stop a run with a timestep too small (see the design note on runs that stop at strobe edges). With Gear integration at reltol 1e-3 and KLU, a cycle then costs about 14 s of one core with the other cores busy.
 
-The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison, and the least margin over saturation (drain-source voltage over the PSP model's vdss) of the transconductor's top sources, PMOS cascodes and NMOS cascodes over the measured window, both sides together (top_margin_mv, pcascode_margin_mv, ncascode_margin_mv and their least, stack_margin_mv). It saves only those devices' nodes and vdss for this, so the run time does not change.
+The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison, and the least margin over saturation (drain-source voltage over the PSP model's vdss) of the transconductor's top sources, PMOS cascodes and NMOS cascodes over the measured window, both sides together (top_margin_mv, pcascode_margin_mv, ncascode_margin_mv and their least, stack_margin_mv). It saves only those devices' nodes and vdss for this, and its full-scale runs took about 11.5 minutes of one core with them.
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
