@@ -18,7 +18,7 @@ The modulator is a down-converting feedback delta-sigma. The input is chopped at
 
 ## Results
 
-All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit e215a25 on a clean clone (`.ci/run`, 8 cores, 66.5 minutes), which ended in SIGNOFF FAIL on one run: the startup testbench's 1 ms ramp at ss_cold stopped with a timestep too small. That testbench was mended in the next commit, and the startup figures below come from its run at the three corners after the mend (`signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`). The whole CI has not been run on that commit. signoff/pending lists every row that is not met and why.
+All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit e215a25 on a clean clone (`.ci/run`, 8 cores, 66.5 minutes), which ended in SIGNOFF FAIL on one run: the startup testbench's 1 ms ramp at ss_cold stopped with a timestep too small. That testbench was mended in the next commit, and the startup figures below come from its run at the three corners after the mend (`signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`). The whole CI has not been run on that commit. The two trim rows come from one run of the trim procedure with the shunt's low end at 10 mV and both signs held (`signoff sim signoff/essora.toml trim --corner tt` on commit 3b57579, whose circuits are those of e215a25). signoff/pending lists every row that is not met and why.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples, testbench with stand-ins (uV) | at most 60 | 14.1 | 18.0 | 52.6 | met |
 | Untrimmed gain error at +20 mV (%) | within 15 | -0.56 | -0.94 | -4.97 | met |
 | Tracking at +20 mV and -20 mV, tt (%) | within 15 | -0.56 and -0.76 | | | met |
-| Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | +0.19 (code 33) | | | met |
-| Gain drift, -40 C and 85 C with the 27 C code, low end at 50 mV (%) | within 2 | +0.72 and -1.73 | | | met |
+| Trimmed gain residual, worse of +20 mV and -20 mV, tt, shunt low end at 10 mV (%) | within 0.5 | -0.36 (code 33; +0.03 at +20 mV) | | | met |
+| Gain drift, -40 C and 85 C with the 27 C code, +20 mV and -20 mV, low end at 10 mV (%) | within 2 | +0.64 and -2.68 at +20 mV, +1.01 and -3.56 at -20 mV | | | not met |
 | Supply current at +20 mV, tt (uA) | at most 180 | 127.0 | | | met |
 | Phase margin, second integrator, differential (deg) | at least 60 | 80.9 | 79.1 | 77.8 | met |
 | Phase margin, second integrator, common mode (deg) | at least 60 | 81.6 | 84.5 | 81.6 | met |
@@ -51,7 +51,7 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | SNDR, model (dB) | at least 76 | | | | model not built |
 | Model against transistors (%) | within 1 | | | | model not built |
 
-The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
+The trim and drift runs put the shunt's low end at 10 mV, as the product and the modulator testbench do, and hold the code at -20 mV as well as at +20 mV. The untrimmed gain error was -0.66% there, the offset 20.0 uV and the step 0.447% a code. The drift at 85 C misses the 2% limit at both signs, most at -20 mV, where the common mode is 0 V, because the input pair leaves saturation when hot with INP near ground (design note on the gain drift at 85 C), and gain_drift stands in signoff/pending. The CI run of e215a25, with the low end at 50 mV and +20 mV alone, had read a residual of +0.19% and a drift of +0.72% and -1.73%. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
 
 ### Full scale
 
@@ -112,7 +112,7 @@ The transconductance came out at 68.3 uS (common_mode bench), not the plan's 81 
 
 ### Front end in the product's drive
 
-The shunt's low end is the fixed pin (INN) and its high end (INP) carries the signal, so the input common mode moves by half the signal. The linearity testbench drives a -6 dBFS sine on INP with INN fixed at 10 mV and at 140 mV, the common_mode testbench prints every signal-path device's margin over saturation with INP at -20 mV and at +170 mV, the noise testbench reads both ends of the common-mode range, the offset testbench runs at 0 V (the worst common mode in four-sample runs at each corner), and the modulator testbench puts the shunt's low end at 10 mV, so that -20 mV brings the common mode to 0 V.
+The shunt's low end is the fixed pin (INN) and its high end (INP) carries the signal, so the input common mode moves by half the signal. The linearity testbench drives a -6 dBFS sine on INP with INN fixed at 10 mV and at 140 mV, the common_mode testbench prints every signal-path device's margin over saturation with INP at -20 mV and at +170 mV, the noise testbench reads both ends of the common-mode range, the offset testbench runs at 0 V (the worst common mode in four-sample runs at each corner), and the modulator testbench and the trim procedure put the shunt's low end at 10 mV, so that -20 mV brings the common mode to 0 V.
 
 In this drive the transconductor is not linear enough. Its Gm rises with the common mode, mostly through the body effect of a pair whose wells sit on VDD, and at ff_hot a pin at -20 mV pushes the pair out of saturation. HD2 and HD3, the device margin with INP at -20 mV and the Gm shift over the common-mode range miss their rows, and signoff/pending gives each figure. The stack budget in the Front-end headroom document (doc/) shows that at 1.14 V a pair whose wells sit on their sources needs a level shift at ff_hot that leaves no room for its tails at ss_cold, and the design note on the linear front end records four redesigns that were simulated and not adopted.
 

@@ -1,10 +1,10 @@
 # Gain drift at 85 C with the shunt's low end at 10 mV
 
-With the shunt's low end at 10 mV, as the product and the modulator testbench drive it, a run of the trim procedure at tt on this tree held code 33 and read a drift of +0.64% at -40 C and -2.68% at 85 C at +20 mV, past the specification's 2%. With the low end at 50 mV the trim bench had read -1.73% at 85 C (CI run of e215a25). The gain at 85 C therefore depends on the input common mode, which it hardly does at 27 C.
+With the shunt's low end at 10 mV, as the product and the modulator testbench drive it, the trim bench at tt (`signoff sim signoff/essora.toml trim --corner tt` on the schematic of 3b57579) held code 33 and read a drift of +0.64% at -40 C and -2.68% at 85 C at +20 mV, and +1.01% and -3.56% at -20 mV, past the specification's 2%. With the low end at 50 mV and +20 mV alone the trim bench had read -1.73% at 85 C (CI run of e215a25). The gain at 85 C therefore depends on the input common mode, which it hardly does at 27 C.
 
 ## Cause
 
-The gm_drift testbench (`make bench BENCH=gm_drift`) holds the transconductor with its bias and reference at the trim's input points, INN at 10 mV and INP at +30 mV or -10 mV, in both chopper states. It prints Gm, the FB1 unit current and every signal-path device's margin over saturation. The modulator's gain follows Gm over the unit current, and the ratio of that figure to its 27 C value tracks the trim bench at 85 C (-2.64% against -2.68% at +20 mV). Runs at tt on the schematic of 049e4ec, with `--at temp=-40,27,85`:
+The gm_drift testbench (`make bench BENCH=gm_drift`) holds the transconductor with its bias and reference at the trim's input points, INN at 10 mV and INP at +30 mV or -10 mV, in both chopper states. It prints Gm, the FB1 unit current and every signal-path device's margin over saturation. The modulator's gain follows Gm over the unit current, and the ratio of that figure to its 27 C value tracks the trim bench (-2.64% and -3.83% at 85 C against -2.68% and -3.56%, +0.89% and +1.04% at -40 C against +0.64% and +1.01%). Runs at tt on the schematic of 049e4ec, with `--at temp=-40,27,85`:
 
 | Figure | -40 C | 27 C | 85 C |
 |---|---|---|---|
