@@ -18,7 +18,7 @@ The modulator is a down-converting feedback delta-sigma. The input is chopped at
 
 ## Results
 
-All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit e215a25 on a clean clone (`.ci/run`, 8 cores, 66.5 minutes), which ended in SIGNOFF FAIL on one run: the startup testbench's 1 ms ramp at ss_cold stopped with a timestep too small. That testbench was mended in the next commit, and the startup figures below come from its run at the three corners after the mend (`signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`). The whole CI has not been run on that commit. signoff/pending lists every row that is not met and why.
+All figures are on the schematic, because no layout is drawn yet. They come from the CI run of commit e215a25 on a clean clone (`.ci/run`, 8 cores, 66.5 minutes), which ended in SIGNOFF FAIL on one run: the startup testbench's 1 ms ramp at ss_cold stopped with a timestep too small. That testbench was mended in the next commit, and the startup figures below come from its run at the three corners after the mend (`signoff sim signoff/essora.toml startup --corner tt,ss_cold,ff_hot`). The whole CI has not been run on that commit. The two trim rows come from one run of the trim procedure with the shunt's low end at 10 mV and both signs held (`signoff sim signoff/essora.toml trim --corner tt` on commit 3b57579, whose circuits are those of e215a25). signoff/pending lists every row that is not met and why.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples, testbench with stand-ins (uV) | at most 60 | 14.1 | 18.0 | 52.6 | met |
 | Untrimmed gain error at +20 mV (%) | within 15 | -0.56 | -0.94 | -4.97 | met |
 | Tracking at +20 mV and -20 mV, tt (%) | within 15 | -0.56 and -0.76 | | | met |
-| Trimmed gain residual at +20 mV, tt, shunt low end at 50 mV (%) | within 0.5 | +0.19 (code 33) | | | met |
-| Gain drift, -40 C and 85 C with the 27 C code, low end at 50 mV (%) | within 2 | +0.72 and -1.73 | | | met |
+| Trimmed gain residual, worse of +20 mV and -20 mV, tt, shunt low end at 10 mV (%) | within 0.5 | -0.36 (code 33; +0.03 at +20 mV) | | | met |
+| Gain drift, -40 C and 85 C with the 27 C code, +20 mV and -20 mV, low end at 10 mV (%) | within 2 | +0.64 and -2.68 at +20 mV, +1.01 and -3.56 at -20 mV | | | not met |
 | Supply current at +20 mV, tt (uA) | at most 180 | 127.0 | | | met |
 | Phase margin, second integrator, differential (deg) | at least 60 | 80.9 | 79.1 | 77.8 | met |
 | Phase margin, second integrator, common mode (deg) | at least 60 | 81.6 | 84.5 | 81.6 | met |
@@ -51,7 +51,20 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | SNDR, model (dB) | at least 76 | | | | model not built |
 | Model against transistors (%) | within 1 | | | | model not built |
 
-The trim and drift runs keep the shunt's low end at 50 mV. In the CI run of 88f6026, with the 2 um FB1 units, a low end of 10 mV read a drift of -2.38% at 85 C, past the 2% limit, because Gm falls at low common mode and high temperature, and that case stays open in signoff/pending. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
+The trim and drift runs put the shunt's low end at 10 mV, as the product and the modulator testbench do, and hold the code at -20 mV as well as at +20 mV. The untrimmed gain error was -0.66% there, the offset 20.0 uV and the step 0.447% a code. The drift at 85 C misses the 2% limit at both signs, most at -20 mV, where the common mode is 0 V, because the input pair leaves saturation when hot with INP near ground (design note on the gain drift at 85 C), and gain_drift stands in signoff/pending. The CI run of e215a25, with the low end at 50 mV and +20 mV alone, had read a residual of +0.19% and a drift of +0.72% and -1.73%. The offset figures are lower than the first release's (36.0, 39.7 and 40.0 uV), because the offset testbench now removes the hold capacitors' leak, which had made the start-up state read as offset (design note on the offset testbench's state leak). Its window now starts at 16 us, after the front end has settled in every sample, which moved ss_cold from 16.4 to 18.0 uV. The large FB1 units raised the offset at ff_hot from 42.5 to 52.6 uV and the VREF drop at ff_hot from 0.020 to 0.062 mV, both against the CI run of 88f6026, and the sum of the input and DAC noise at ff_hot is 44.9 nV/rtHz against its 45, so these three rows have little margin left.
+
+### Full scale
+
+`make modulator-full-scale` and `make modulator-full-scale-ff` run the modulator testbench at +40 mV and -40 mV across the shunt with its low end at 20 mV, so that -40 mV puts INP at -20 mV. The runs below were made on the schematic of commit d485b2a, before the change of the output stack and the loop capacitors. Every run finished and tracked its input, but the NMOS output cascodes left saturation in all four, for 2 to 4% of the window at tt and about a third of it at ff_hot with 1.14 V (design note on the NMOS output cascodes at full scale).
+
+| Corner, supply | Shunt | Gain error (%) | Hold swing (V) | OTA swing (V) | Least stack margin (mV) | Supply current (uA) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | -40 mV | -0.56 | 0.249 | 0.239 | -47.8, NMOS cascodes | 127.0 |
+| tt, 1.2 V, 27 C | +40 mV | -0.45 | 0.249 | 0.253 | -48.4, NMOS cascodes | 127.0 |
+| ff_hot, 1.14 V, 85 C | -40 mV | -10.20 | 0.245 | 0.211 | -103.3, NMOS cascodes | 164.7 |
+| ff_hot, 1.14 V, 85 C | +40 mV | -4.40 | 0.268 | 0.251 | -117.1, NMOS cascodes | 164.7 |
+
+The least margins of the other groups were 32.2 mV (top sources) and 119.8 mV (PMOS cascodes) at tt, and 46.5 mV and 6.9 mV at ff_hot with 1.14 V.
 
 ## Quick start
 
@@ -59,9 +72,10 @@ On a machine with the tools below, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current and the peak swings; it fails when a run stops or the loop does not track |
+| `make modulator` | runs the whole modulator on transistors at the typical corner, at +20 mV and -20 mV, and prints the balanced mean, the gain error, the supply current, the peak swings and the least output-stack margin; it fails when a run stops or the loop does not track |
 | `make test` | installs the Python packages and runs the unit tests and the loop model's bounds |
-| `make modulator-full-scale` | runs the whole modulator at typical at -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV |
+| `make modulator-full-scale` | runs the whole modulator at typical at +40 mV and -40 mV across the shunt with the shunt's low end at 20 mV, so that INP sits at -20 mV at -40 mV, and prints the gain error, the peak swings and the least output-stack margin |
+| `make modulator-full-scale-ff` | the same at ff_hot with a 1.14 V supply, where the front end has the least headroom |
 
 `.ci/run` runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make trim` runs the trim procedure, `make crossed` runs each block's shortest bench at the crossed corners (about 70 runs, three at a time, a few hours on this machine), and `make signoff` runs the whole sign-off.
 
@@ -98,7 +112,7 @@ The transconductance came out at 68.3 uS (common_mode bench), not the plan's 81 
 
 ### Front end in the product's drive
 
-The shunt's low end is the fixed pin (INN) and its high end (INP) carries the signal, so the input common mode moves by half the signal. The linearity testbench drives a -6 dBFS sine on INP with INN fixed at 10 mV and at 140 mV, the common_mode testbench prints every signal-path device's margin over saturation with INP at -20 mV and at +170 mV, the noise testbench reads both ends of the common-mode range, the offset testbench runs at 0 V (the worst common mode in four-sample runs at each corner), and the modulator testbench puts the shunt's low end at 10 mV, so that -20 mV brings the common mode to 0 V.
+The shunt's low end is the fixed pin (INN) and its high end (INP) carries the signal, so the input common mode moves by half the signal. The linearity testbench drives a -6 dBFS sine on INP with INN fixed at 10 mV and at 140 mV, the common_mode testbench prints every signal-path device's margin over saturation with INP at -20 mV and at +170 mV, the noise testbench reads both ends of the common-mode range, the offset testbench runs at 0 V (the worst common mode in four-sample runs at each corner), and the modulator testbench and the trim procedure put the shunt's low end at 10 mV, so that -20 mV brings the common mode to 0 V.
 
 In this drive the transconductor is not linear enough. Its Gm rises with the common mode, mostly through the body effect of a pair whose wells sit on VDD, and at ff_hot a pin at -20 mV pushes the pair out of saturation. HD2 and HD3, the device margin with INP at -20 mV and the Gm shift over the common-mode range miss their rows, and signoff/pending gives each figure. The stack budget in the Front-end headroom document (doc/) shows that at 1.14 V a pair whose wells sit on their sources needs a level shift at ff_hot that leaves no room for its tails at ss_cold, and the design note on the linear front end records four redesigns that were simulated and not adopted.
 
@@ -124,13 +138,13 @@ The dump starts when DU rises, but only once both path switches are off, and it 
 
 ### Trim
 
-`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage checks that code at 27 C, which gives the trimmed residual, and holds it at -40 C and 85 C, which gives the gain drift. The R_REF taps move I_REF by 0.495% per code, but the FB1 units move by 0.467% (fb1_code development bench at tt, `make bench BENCH=fb1_code`), because the diode's drain level follows I_REF while the folding nodes stay where the front end holds them, and the gain moves by about 0.45% per code at tt (trim bench in the CI run of b721c71). The step is therefore measured rather than assumed (design note on the trim step).
+`make trim` trims a part at the typical corner in two stages of parallel runs of the modulator testbench. The first stage measures the balanced mean at +20 mV and -20 mV at code 32, which gives the untrimmed gain and offset, and at +20 mV at code 40, which gives the gain step per code as measured on the part. The code that puts the mean at +20 mV on its ideal value is then chosen by linear interpolation. The second stage runs that code at +20 mV and -20 mV at 27 C, -40 C and 85 C, six runs in parallel. The trimmed residual is the worse of the two signs' gain error at 27 C, and the gain drift is the worst change of the mean from 27 C over both temperatures and both signs, each against the run of its own sign. The procedure prints each part as well. Every run puts the shunt's low end at 10 mV, as the modulator testbench does, so that -20 mV brings the common mode to 0 V, where the gain falls most when hot. The R_REF taps move I_REF by 0.495% per code, but the FB1 units move by 0.467% (fb1_code development bench at tt, `make bench BENCH=fb1_code`), because the diode's drain level follows I_REF while the folding nodes stay where the front end holds them, and the gain moves by about 0.45% per code at tt (trim bench in the CI run of b721c71). The step is therefore measured rather than assumed (design note on the trim step).
 
 ### Simulation time
 
 About 600 PSP transistors switch at 16 edges in every cycle. The modulator testbench forces time points 100 ps apart through every edge that flips a latch (LAT, the rise of PH2 and each edge of DU), because the kit's OSDI models have no voltage limiting and a step of 100 to 200 ps into a regeneration can stop a run with a timestep too small (see the design note on runs that stop at strobe edges). With Gear integration at reltol 1e-3 and KLU, a cycle then costs about 14 s of one core with the other cores busy.
 
-The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison.
+The modulator testbench runs 8 cycles of start-up and 24 measured cycles, 32 in all. Its figure is the balanced mean: the first integrator's state (the sum of the two hold capacitors' differential voltages) is read at every cycle boundary, and its step in each cycle is fitted as a - k d against the decision d fed back in that cycle, so that a/k is the mean that a long run, or averaged decimated words, would give. The loop model (`python3 -m model.loop`) puts its rms error over 24 cycles at 0.014% of the long-run mean, where one sinc3 word over the same bits scatters 2.6%. On the 60-cycle transistor runs made while this tree was built (their decks are not committed), windows of 24 cycles agree within about 0.2%. The testbench also prints the sinc3 word for comparison, and the least margin over saturation (drain-source voltage over the PSP model's vdss) of the transconductor's top sources, PMOS cascodes and NMOS cascodes over the measured window, both sides together (top_margin_mv, pcascode_margin_mv, ncascode_margin_mv and their least, stack_margin_mv). It saves only those devices' nodes and vdss for this, and its full-scale runs took about 11.5 minutes of one core with them.
 
 With every window in place, about 1,640 cycles of whole-modulator runs at the three corners and at -35 to +35 mV ran without a stop in the first release, but an edge without a window can still stop a run, and a stopped run fails its row.
 
@@ -140,7 +154,7 @@ The CI run of e215a25 took 66.5 minutes on 8 cores of this machine, past the 30 
 | Path | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level essora.spice |
-| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp, fb1_code.sp and offset_macro.sp are development benches of the comparator's decision and offset, of the FB1 unit current against the trim code and of the offset with the macro's own blocks, which no row reads |
+| benches/ | ngspice testbenches, one for each bench of the configuration; comparator.sp, fb1_code.sp, gm_drift.sp and offset_macro.sp are development benches of the comparator's decision and offset, of the FB1 unit current against the trim code, of the transconductor at the trim's input points over temperature and of the offset with the macro's own blocks, which no row reads |
 | essora/ | the bench scripts and the trim procedure |
 | scripts/injection.py | sets up the design-review run with offset current at the transconductor output (`make review-injection`) |
 | scripts/time_points.py | writes the forced time points of the modulator testbench from its list of windows |
