@@ -43,6 +43,10 @@ The architecture plan was reviewed before design work by reviewers who had no pa
      - moderate
      - reltol 1e-5 and a tight chgtol in that bench, the slope of the C_HA + C_HB charge sampled once per period of the FB1 pattern, and calibration by a +1 mV step of the input in the same run.
      - offset row; the offset bench run with 50 uV added at its input (`signoff sim signoff/essora.toml offset --corner tt --samples 0 --at vos_test=0,5e-5`), which read back 47.3 uV (95%) at tt with the shortened bench, the 0.3 um path switches and the integrator's sampling network as load.
+   * - Found later: the offset bench's ideal virtual grounds hide the OTA's mismatch offset, which reaches the input through the first integrator's leak, 79 uV (3 sigma) at ff_hot.
+     - serious
+     - Not fixed (design note on the OTA offset).
+     - bench-stand-ins in signoff/pending.
 
 Second review
 -------------

@@ -1,6 +1,6 @@
 # Essora
 
-Essora is a current-sense delta-sigma modulator hard macro on IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, -40 to 85 C) for the fuel gauge of a battery power-management chip. It takes the voltage of a low-side shunt, up to +-40 mV at an input common mode of 0 to 0.15 V, and gives a one-bit second-order bitstream at 1 MHz. A sinc3 decimator by 64 will give 19-bit words at 15.625 kHz. The ideal bitstream mean is V_IN/V_DAC with V_DAC = 50 mV, and a 6-bit trim from pins sets the gain.
+Essora is a current-sense delta-sigma modulator hard macro on IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, -40 to 85 C) for the fuel gauge of a battery power-management chip. It takes the voltage of a low-side shunt, up to +-40 mV at an input common mode of 0 to 0.15 V, and gives a one-bit second-order bitstream at 1 MHz. A sinc3 decimator by 64 will give 19-bit words at 15.625 kHz. The ideal bitstream mean is V_IN/V_DAC with V_DAC = 50 mV at VREF = 0.5 V, and a 6-bit trim from pins sets the gain.
 
 The modulator is a down-converting feedback delta-sigma. The input is chopped at the clock, a degenerated PMOS transconductor turns it into current, and a two-path passive demodulator puts that current on two cap_cmim hold capacitors, which together are the first integrator. The first feedback DAC (FB1) is a slice of the transconductor's folded-cascode bottom sources, so in-band signal current cancels at the transconductor's output and every offset and flicker source ahead of the demodulator is chopped away. The technique follows the down-converting delta-sigma receivers of K. Yamamoto and A. Chan Carusone (Reconfigurable receivers for next-generation wireless applications).
 
@@ -23,7 +23,7 @@ All figures are on the schematic, because no layout is drawn yet. They come from
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Input noise at 1 kHz, .noise estimate, worst of 0 V and 0.15 V common mode (nV/rtHz) | at most 45 | 37.8 | 35.1 | 41.0 | met |
-| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples, testbench with stand-ins (uV) | at most 60 | 14.1 | 18.0 | 52.6 | met |
+| Offset at 0 V common mode, \|mean\| + 3 sigma of 30 samples, testbench with stand-ins (uV) | at most 60 | 14.1 | 18.0 | 52.6 | not met: fails at ff_hot once the OTA's own mismatch is included, which this testbench's ideal virtual grounds leave out |
 | Untrimmed gain error at +20 mV (%) | within 15 | -0.56 | -0.94 | -4.97 | met |
 | Tracking at +20 mV and -20 mV, tt (%) | within 15 | -0.56 and -0.76 | | | met |
 | Trimmed gain residual, worse of +20 mV and -20 mV, tt, shunt low end at 10 mV (%) | within 0.5 | -0.36 (code 33; +0.03 at +20 mV) | | | met |
@@ -124,15 +124,15 @@ The large units put about 140 pF on VFB1 and the long mirror about 24 pF on the 
 
 The offset and dump_skew testbenches reach their operating point only through ngspice's transient fallback, so they compare every storage node (VFB1, the bias lines, VCM, the common modes of the transconductor output and of each pair of hold capacitors, and the dump latch where the logic is present) over the period before their measured window, and stop without a figure if one has moved. The offset testbench therefore leaves four pattern periods out (16 us) and the dump_skew testbench fourteen cycles, because the transconductor's common-mode loop, which controls only a fifth of each top source, takes about 2 us a time constant to slew the hold capacitors at ss_cold.
 
-The offset row still runs on a testbench that feeds the FB1 gate from an ideal current into a copy of the reference's diode, drives the switches from ideal complementary sources and holds the second integrator's virtual grounds with an ideal source. The development testbench offset_macro replaces all three with the macro's reference, logic, OTA and comparator, and reads -2.45 uV at tt with no mismatch against -2.3 uV, but a run takes 22.5 minutes, so the row's 90 runs would need about 34 core-hours (design note on the offset testbench built from the macro's own blocks). That and the other testbenches' stand-ins stay listed in signoff/pending.
+The offset row still runs on a testbench that feeds the FB1 gate from an ideal current into a copy of the reference's diode, drives the switches from ideal complementary sources and holds the second integrator's virtual grounds with an ideal source. The development testbench offset_macro replaces all three with the macro's reference, logic, OTA and comparator, and reads -2.45 uV at tt with no mismatch against -2.3 uV, but a run takes 22.5 minutes, so the row's 90 runs would need about 34 core-hours (design note on the offset testbench built from the macro's own blocks). The OTA's mismatch offset reaches the input through the first integrator's leak, and with it the offset row fails at ff_hot. That and the other testbenches' stand-ins stay listed in signoff/pending.
 
 ### Crossed corners
 
-The locked corners move process, supply, temperature and passives together. `make crossed` runs each block's shortest testbench, and the modulator at +20 mV, at six crossings outside CI: ff devices at 1.14 V and 85 C, ss devices at 1.26 V and -40 C, tt devices with wcs and with bcs passives, ff devices with wcs passives and ss devices with bcs passives. The crossed-corner table in doc/ gives every figure. Every block works at every crossing, the modulator's untrimmed gain stays within -6.8% and the least phase margin is 64.3 deg (reference loop, ss devices with bcs passives). The input noise reads 45.4 nV/rtHz with ff devices, 85 C and wcs passives, just over its 45, because the high-resistance degeneration lowers Gm to 58.9 uS, and with the FB1 DAC it reads 49.4 there. The dump_skew testbench finds no operating point with ss devices at 1.26 V and -40 C, where the modulator testbench, which starts from zero, runs. Both stay listed in signoff/pending, with the transconductor's linearity rows, which miss at the crossings as at the locked corners. The table's dump_skew figures come from the testbench before it was made to settle.
+The locked corners move process, supply, temperature and passives together. `make crossed` runs each block's shortest testbench, and the modulator at +20 mV, at six crossings outside CI: ff devices at 1.14 V and 85 C, ss devices at 1.26 V and -40 C, tt devices with wcs and with bcs passives, ff devices with wcs passives and ss devices with bcs passives. The crossed-corner table in doc/ gives every figure. Every block works at every crossing, and the least phase margin is 64.3 deg (reference loop, ss devices with bcs passives). The modulator's untrimmed gain at +20 mV stays within -6.8%, and at -20 mV, where the common mode reaches 0 V, it falls further at fast, hot corners. The input noise reads 45.4 nV/rtHz with ff devices, 85 C and wcs passives, just over its 45, because the high-resistance degeneration lowers Gm to 58.9 uS, and with the FB1 DAC it reads 49.4 there. The dump_skew testbench finds no operating point with ss devices at 1.26 V and -40 C, where the modulator testbench, which starts from zero, runs. Both stay listed in signoff/pending, with the transconductor's linearity rows, which miss at the crossings as at the locked corners. The table's dump_skew figures come from the testbench before it was made to settle.
 
 ### Timing
 
-The bench supplies the clock phases through 200 ohm with 1 ns edges (T = 1000 ns): PH1 5 to 495 ns, PH2 505 to 995 ns, PH1E and PH2E falling 10 ns earlier, DA 10 to 490 ns, DB 510 to 990 ns, DU 490 to 510 ns and 990 to 1010 ns, RZ 50 to 450 ns and 550 to 950 ns, LAT 998 to 1028 ns. BS is valid from the rise of PH2.
+The bench supplies VREF = 0.5 V (the pin drives gates and 1 pF only) and the clock phases through 200 ohm with 1 ns edges (T = 1000 ns): PH1 5 to 495 ns, PH2 505 to 995 ns, PH1E and PH2E falling 10 ns earlier, DA 10 to 490 ns, DB 510 to 990 ns, DU 490 to 510 ns and 990 to 1010 ns, RZ 50 to 450 ns and 550 to 950 ns, LAT 998 to 1028 ns. BS is valid from the rise of PH2.
 
 The dump starts when DU rises, but only once both path switches are off, and it lasts until DA or DB rises, whatever DU does in between. The paths close only after the dump is off. Skew between the DA, DB and DU pins therefore never shorts a held capacitor, and each integration starts on a path edge. With DU 1 ns early or late the charge of a path moves by less than 0.01% once the front end has settled (dump_skew bench).
 

@@ -26,4 +26,4 @@ The final testbench, run as the offset bench on commit f84dca1 (`signoff sim sig
 
 ## Where it stands
 
-The offset row still runs on the testbench with the stand-ins, because with this one its 90 runs would take about 34 hours of one core (30 samples at three corners, 22.5 minutes each at tt and more at ss_cold), against the 16 core-hours that CI's hard limit of two hours allows on 8 cores. Three attempts to shorten the run are recorded above: the relative tolerance eased from 1e-5 to 1e-4 (38 to 15 minutes for 20 us), a start from an operating point with the dump latch set, and a start from a .nodeset taken from an 8 us run (both ended in NaN). At tt with no mismatch it read -2.45 uV, against -2.3 uV from the testbench with the stand-ins, so the stand-ins do not move the nominal offset. Whether they move the spread (mismatch of the reference, the logic's drivers and the OTA) has not been measured, and the item stays open in signoff/pending. Run it with `make bench BENCH=offset_macro CORNER=tt`; at ss_cold it needs `--at settle=20u`, which has not been run.
+The offset row still runs on the testbench with the stand-ins, because with this one its 90 runs would take about 34 hours of one core (30 samples at three corners, 22.5 minutes each at tt and more at ss_cold), against the 16 core-hours that CI's hard limit of two hours allows on 8 cores. Three attempts to shorten the run are recorded above: the relative tolerance eased from 1e-5 to 1e-4 (38 to 15 minutes for 20 us), a start from an operating point with the dump latch set, and a start from a .nodeset taken from an 8 us run (both ended in NaN). At tt with no mismatch it read -2.45 uV, against -2.3 uV from the testbench with the stand-ins, so the stand-ins do not move the nominal offset. The OTA's mismatch offset reaches the input through the first integrator's leak, and with it the offset row fails at ff_hot. Run it with `make bench BENCH=offset_macro CORNER=tt`; at ss_cold it needs `--at settle=20u`, which has not been run.
